@@ -1,0 +1,57 @@
+# ======================================================================
+# Makefile   SNOLA simulation, tests and sign-off
+# ======================================================================
+
+PYTHON  ?= python3
+VENV    := .venv
+BENCHES := sp noise p1db power startup func imb loops
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup sim test check plots lock clean
+
+# ----------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------
+# Every bench at the typical corner
+# ----------------------------------------------------------------------
+sim: setup
+	@set -e; for bench in $(BENCHES); do \
+	  signoff sim signoff/snola.toml $$bench --corner tt; \
+	done
+
+# ----------------------------------------------------------------------
+# Tests, then sign-off of every configuration
+# ----------------------------------------------------------------------
+test: setup
+	$(VENV)/bin/python -m pytest -q tests
+
+check: test
+	@set -e; for config in $(CONFIGS); do \
+	  signoff run $$config; \
+	done
+
+# ----------------------------------------------------------------------
+# Datasheet curves at the typical corner
+# ----------------------------------------------------------------------
+plots: setup
+	signoff sim signoff/snola.toml sp --corner tt
+	signoff sim signoff/snola.toml noise --corner tt
+	PYTHONPATH=. $(VENV)/bin/python doc/plot_curves.py build/signoff/snola.sim.sp/spec/sp/tt \
+	  build/signoff/snola.sim.noise/spec/noise/tt tt doc/curves_tt.png
+
+# ----------------------------------------------------------------------
+# Developer only: copy the frozen limits beside the project
+# ----------------------------------------------------------------------
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,140 @@
+==========================
+SNOLA design failures
+==========================
+
+1 Notes
+=======
+
+Each design failure met while building the circuit is kept here with its
+cause and its fix, in the order in which it was met.
+
+1.1 Reference loop margin
+-------------------------
+
+The first reference loop was compensated by a capacitor at the first
+inversion node n1. It gave 19 degrees of phase margin at fast_cold and held
+vreg high for 600 ns after start-up, because n1 recovered through 10 uA.
+The capacitor now sits as a Miller capacitor across the second inversion
+and the first inversion has an emitter rppd. The margin is 78 to 84
+degrees at every corner.
+
+1.2 Reference with no zero state
+--------------------------------
+
+A 2 kOhm emitter resistor on the second inversion device held ng at
+1.38 V with the cell dead, so the reference had no stable zero state and
+the start-up branch could not be tested. The resistor was removed, and ng
+now falls below 0.9 V when the cell is dead.
+
+1.3 Slow-ramp start-up hold
+---------------------------
+
+A shunt rppd at n1, used to set the loop gain, weakened the hold of the
+dead state during slow supply ramps. It was removed.
+
+1.4 Super-PTAT cell current
+---------------------------
+
+Matched emitter rppds on the cell device and the first inversion made the
+cell current rise faster than absolute temperature, with a slow_hot to
+slow_cold ratio of 1.82 against 1.55. They were removed.
+
+1.5 Cascode nodes low
+---------------------
+
+A 20 uA replica VBE in snola_cbias set the cascode nodes 50 to 115 mV
+below vcc/2. An error pair with a 40:1 emitter-area offset, a feed-forward
+rppd and a 1:20 sink mirror now hold them within -19 to +10 mV.
+
+1.6 Bias devices over 1.45 V
+----------------------------
+
+The reference follower, the sink mirror input and the base follower each
+exceeded 1.45 V VCE at the high supply. They now have a 680 Ohm collector
+rppd, a series diode and a 10 kOhm collector rppd.
+
+1.7 Time-step stops on slow ramps
+---------------------------------
+
+Slow supply ramps stopped with "timestep too small" at the hot corners,
+from the self-heating HBTs near zero current. The power and startup
+testbenches integrate with the Gear method.
+
+1.8 Sink current at slow_cold
+-----------------------------
+
+The vb2 sink kept only 43.5 uA at slow_cold. A smaller pull-up leaves
+59.6 uA.
+
+1.9 Common-mode instability
+---------------------------
+
+Rollett K of the common mode fell to -4 near 120 GHz at fast_cold, because
+the supply had only a damped capacitor and the load coils met at a
+resistive node. A bare 2 pF RF capacitor at vcc, beside the damped 10 pF,
+fixed it.
+
+1.10 rsil contact resistance
+----------------------------
+
+rsil resistors sized from 7 Ohm/sq alone came out at 19 Ohm instead of
+10 Ohm, because each end adds 4.5 Ohm um of contact. The sizes now include
+it.
+
+1.11 Gain from common-base base inductance
+------------------------------------------
+
+Early tuning relied on 10 pH of inductance between the common-base bases
+and their decoupling for about 2 dB of gain. The RF path was retuned with
+none. The stage stays stable up to 7 pH, and the layout keeps the base
+strap under 5 um.
+
+1.12 Strap sensitivity
+----------------------
+
+Cutting 5 um from the o2 and vcc straps moves the stage-2 tank from 150 to
+167 GHz. snola.spice gives every strap its planned length, and the layout
+must draw them to it.
+
+1.13 Gain short with four-emitter devices
+-----------------------------------------
+
+With four-emitter devices in both stages, S21 at 140 GHz was 12.7 dB at tt
+and 5.5 dB at slow_hot. With a loaded Q of 3 or less each tank is about
+130 to 155 Ohm at 40 fF, so each cascode gives 7 to 9 dB, and fT falls
+from 285 to 222 GHz at slow_hot. The stage devices moved to two emitters,
+which halves the tank capacitance and raises fT to 338 GHz at tt.
+
+1.14 Stage current drift at fine time steps
+-------------------------------------------
+
+In the p1db transient at a 0.2 ps step, stage 1 rose from 5 to 8 mA over
+16 ns at tt and fast_cold, while a 10 ps step showed nothing. The start-up
+kill transistor sat in hard saturation, and in that state the npn13G2 card
+draws a base current that grows as the step shrinks (14 nA in .op, 3.2 uA
+at 0.2 ps). It was drawn from the cell's diode node and pushed vreg up. The
+start-up is now a tail current steered by vreg against a fixed node, so no
+device saturates once the reference runs. Both stage currents now move by
+under 0.1 ppm over the last 3 ns of a 16 ns run.
+
+1.15 Stage currents outside the start-up band
+---------------------------------------------
+
+With two-emitter stage devices, stage 2 reached 1.32 times nominal at
+fast_cold, mostly from the emitter-resistance corner of the HBT card on a
+40 mV emitter drop. The mirrors are now centred 4 and 7 % under nominal at
+tt, so the fast corners stay under 1.22.
+
+1.16 Cascode nodes low with two-emitter devices
+-----------------------------------------------
+
+The smaller stage devices need more VBE, and the cascode nodes sat 36 to
+58 mV under vcc/2. The vcc/2 divider in snola_cbias was trimmed and the
+pull-up reduced, so the sink still keeps 58 uA at slow_cold.
+
+1.17 Slow start-up
+------------------
+
+A first start-up tail at 1.3 times the first-inversion current took
+0.23 us to start the reference at slow_cold. The tail is now about twice
+that current.

@@ -1,0 +1,90 @@
+* ======================================================================
+* snola.spice   SNOLA top level with coils and straps
+* ======================================================================
+
+.include coil.spice
+.include snola_core.spice
+.include snola_ref.spice
+.include snola_cbias.spice
+.include snola_wires.spice
+
+.subckt snola inp inn outp outn vcc gnd
+
+* ----------------------------------------------------------------------
+* Core, bias and wire loads
+* ----------------------------------------------------------------------
+xcore  inp   inn   b1p   b1n   e1p   e1n   c1p   c1n   x1p   x1n
++      o1p   o1n   b3p   b3n   e3p   e3n   o2p   o2n   outp outn
++      b2p   b2n   b4p   b4n   cb1   cb2
++      bb1   bb3   iref1 iref3 vb2   vcc   gnd   snola_core
+xref   vcc   gnd   iref1 iref3 snola_ref
+xcbias vcc   gnd   vb2   snola_cbias
+xwires inp   inn   b1p   b1n   e1p   e1n   c1p   c1n   x1p   x1n
++      o1p   o1n   b3p   b3n   e3p   e3n   o2p   o2n   outp outn
++      gnd   snola_wires
+
+* ----------------------------------------------------------------------
+* Straps
+* ----------------------------------------------------------------------
+* Each core port that meets a coil has a top-metal strap to it. The
+* emitter straps are held to 10 um because they add to Le, the others
+* are planned at 15 um. The o2 and vcc straps are part of the stage-2
+* tank: 5 um less on each moves it from 152 to about 165 GHz, so they
+* must be drawn to length.
+xsb1p  b1p   b1pc   strap len=15u
+xsl1p  bb1   bb1pc  strap len=15u
+xsb1n  b1n   b1nc   strap len=15u
+xsl1n  bb1   bb1nc  strap len=15u
+
+* The common-base bases reach their rail caps through 5 um straps, drawn
+* to length. Each adds 0.07 dB of gain a um at tt, and K stays above 20
+* up to 20 um.
+xsb2p  b2p   cb1    strap len=5u
+xsb2n  b2n   cb1    strap len=5u
+xsb4p  b4p   cb2    strap len=5u
+xsb4n  b4n   cb2    strap len=5u
+
+xse1p  e1p   e1pc   strap len=10u
+xse1n  e1n   e1nc   strap len=10u
+xsc1p  c1p   c1pc   strap len=15u
+xsx1p  x1p   x1pc   strap len=15u
+xsc1n  c1n   c1nc   strap len=15u
+xsx1n  x1n   x1nc   strap len=15u
+xso1p  o1p   o1pc   strap len=15u
+xsv1p  vcc   v1pc   strap len=15u
+xso1n  o1n   o1nc   strap len=15u
+xsv1n  vcc   v1nc   strap len=15u
+xsb3p  b3p   b3pc   strap len=15u
+xsl3p  bb3   bb3pc  strap len=15u
+xsb3n  b3n   b3nc   strap len=15u
+xsl3n  bb3   bb3nc  strap len=15u
+xse3p  e3p   e3pc   strap len=10u
+xse3n  e3n   e3nc   strap len=10u
+xso2p  o2p   o2pc   strap len=15u
+xsv2p  vcc   v2pc   strap len=15u
+xso2n  o2n   o2nc   strap len=15u
+xsv2n  vcc   v2nc   strap len=15u
+
+* ----------------------------------------------------------------------
+* Stage 1 coils
+* ----------------------------------------------------------------------
+xlinp  b1pc   bb1pc  gnd   coil l=62p       $ shunt arm of the input match
+xlinn  b1nc   bb1nc  gnd   coil l=62p
+xle1p  e1pc   gnd    gnd   coil l=20p       $ sets Re(Zin) near 50R
+xle1n  e1nc   gnd    gnd   coil l=20p
+xlxp   c1pc   x1pc   gnd   coil l=72p       $ tunes out the cascode node
+xlxn   c1nc   x1nc   gnd   coil l=72p
+xld1p  o1pc   v1pc   gnd   coil l=53p       $ stage 1 tank, 131 GHz, loaded Q 2.9
+xld1n  o1nc   v1nc   gnd   coil l=53p
+
+* ----------------------------------------------------------------------
+* Stage 2 coils
+* ----------------------------------------------------------------------
+xlmp   b3pc   bb3pc  gnd   coil l=120p      $ bias feed and interstage shunt
+xlmn   b3nc   bb3nc  gnd   coil l=120p
+xle2p  e3pc   gnd    gnd   coil l=20p       $ smallest coil, sets the stage-2 gain
+xle2n  e3nc   gnd    gnd   coil l=20p
+xld2p  o2pc   v2pc   gnd   coil l=30p       $ stage 2 tank, 152 GHz, loaded Q 2.8
+xld2n  o2nc   v2nc   gnd   coil l=30p
+
+.ends snola
