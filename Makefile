@@ -5,9 +5,10 @@
 PYTHON  ?= python3
 VENV    := .venv
 BENCHES := sp noise p1db power startup func imb loops
+CORNERS_ALL := tt slow_hot slow_cold fast_cold fast_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup sim test check plots lock clean
+.PHONY: setup sim corners test check plots lock clean
 
 # ----------------------------------------------------------------------
 # Environment
@@ -26,6 +27,19 @@ sim: setup
 	@set -e; for bench in $(BENCHES); do \
 	  signoff sim signoff/snola.toml $$bench --corner tt; \
 	done
+
+# ----------------------------------------------------------------------
+# Bias at every corner, for the datasheet
+# ----------------------------------------------------------------------
+# signoff runs the power testbench at tt alone, because the power row is
+# stated there, so the bias table at the other corners is made here.
+corners: setup
+	@set -e; for corner in $(CORNERS_ALL); do \
+	  signoff sim signoff/snola.toml power --corner $$corner; \
+	  mkdir -p build/corners/$$corner; \
+	  cp build/signoff/snola.sim.power/spec/power/$$corner/run.log build/corners/$$corner/power.log; \
+	done
+	$(VENV)/bin/python doc/results_table.py build/corners
 
 # ----------------------------------------------------------------------
 # Tests, then sign-off of every configuration

@@ -42,7 +42,7 @@ set num_threads=1
 save v(outp) v(outn) l.xdut.xle1p.l1#branch l.xdut.xle1n.l1#branch
 + l.xdut.xle2p.l1#branch l.xdut.xle2n.l1#branch
 set kidx = 0
-foreach pk -40 -30 -27 -24 -21 -18 -15 -12
+foreach pk -40 -30 -26 -22 -18 -14 -10 -6
   let vk = sqrt(800*1e-3*10^($pk/10))
   alterparam vemf = $&vk
   reset

@@ -8,8 +8,8 @@ SNOLA design review
 The plan was reviewed before any design work against the specification
 and the frozen limits. The reviewers worked concrete cases through the
 plan by hand, from the kit's model cards and the process data, and
-simulated nothing. A second review of the plan raised the cases S1 to S3.
-The table below gives each fault with its failing case, its severity, the
+simulated nothing. A second review of the plan raised the cases S1 to S3,
+each then checked by the shortest simulation that shows it. The table below gives each fault with its failing case, its severity, the
 fix now in the design and the bench or test that covers it.
 
 .. list-table::
@@ -90,3 +90,32 @@ fix now in the design and the bench or test that covers it.
      - medium
      - Q = 12 is the series-branch Q, coils from 20 to 120 pH.
      - tests/test_coil.py at 40, 100 and 120 pH.
+   * - S1
+     - Avalanche current out of the common-emitter bases at fast_hot was
+       expected to flow back through the 500 Ohm feeds and give a bias
+       loop gain (M - 1) gm R of about 1.4.
+     - wrong
+     - None needed. At fast_hot every stage base current flows forward,
+       +6.2 uA in Q1 and +6.4 uA in Q3 at VCE near 1.3 V, and the card's
+       M - 1 there is about 2e-5, so the loop gain is about 2e-3.
+     - Operating point at fast_hot of the whole circuit, run by hand.
+   * - S2
+     - The core's own straps carry inductance that no netlist held, so
+       the RF rows could pass on a detuned circuit.
+     - high
+     - Every RF core port that meets a coil has a strap model of its
+       planned length in the top level, and the common-base bases reach
+       their rail capacitors through 5 um straps modelled there too, so
+       the inductance stays after extraction. The drawn core must hold
+       each strap to its planned length.
+     - sp, noise, p1db and func include the straps at every corner. The
+       drawn core is not built yet.
+   * - S3
+     - A p1db reduction that takes its reference gain from the lowest of
+       the bracketing powers reads 1 dB compression where the true
+       compression is 1.3 dB, so an amplifier 1 dB short can pass.
+     - medium
+     - The p1db bench runs -40 dBm first, and the reduction takes the
+       reference gain from that run.
+     - tests/test_p1db.py finds the known 1 dB point of a tanh compressor
+       within 0.1 dB.

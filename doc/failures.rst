@@ -138,3 +138,29 @@ pull-up reduced, so the sink still keeps 58 uA at slow_cold.
 A first start-up tail at 1.3 times the first-inversion current took
 0.23 us to start the reference at slow_cold. The tail is now about twice
 that current.
+
+1.18 Gain short at the slow corners
+-----------------------------------
+
+With two-emitter devices S21 at 140 GHz reached 14.8 dB at tt, 7.5 dB at
+slow_hot and 11.7 dB at slow_cold. Three attempts were recorded. A
+Nelder-Mead search over the nine coil and capacitor values with both tanks
+held to 128 and 156 GHz and a loaded Q of 2.5 to 3 gave 14.79 dB at tt. A
+search weighted to tt with the stage-2 emitter coil free from 20 to 40 pH
+gave 14.97 dB and kept it at 20 pH. Searches outside the rules showed
+where the gain goes: a loaded Q up to 3.6 gave 15.00 dB, a stage-2 tank
+at 150 GHz 15.21 dB, one-emitter common-base devices 13.4 dB and
+one-emitter stage-2 devices 14.6 dB. The stage-1 tank carries about 20 fF
+(6 fF of wire, 7 fF from the Cm branch and 7 fF from Q2 and the coil),
+and at a loaded Q of 3 that fixes its resistance. The two fixes kept were
+the common-base base straps, now modelled at 5 um in the top level
+(+0.35 dB), and mirrors set to the nominal stage currents at tt
+(+0.2 dB). S21 is 15.3 dB at tt, and the slow corners stay open.
+
+1.19 No compression at slow_hot
+-------------------------------
+
+With powers up to -12 dBm the p1db testbench found no 1 dB compression at
+slow_hot, where the gain is 7.7 dB, and the reduction refused the run. The
+sweep now runs -40 dBm for the reference and then -30 to -6 dBm in 4 dB
+steps.
