@@ -28,8 +28,8 @@ fix now in the design and the bench or test that covers it.
      - high
      - Diode-connected mirrors with no helper, input at one VBE plus the
        emitter rppd drop.
-     - power bench at five corners prints vreg, the mirror inputs, iref1,
-       iref3 and the stage currents.
+     - power testbench at five corners (make corners) prints vreg, the
+       mirror inputs, iref1, iref3 and the stage currents.
    * - R2
      - An emitter rppd sized as VT ln 4 / iref ignores emitter resistance,
        high injection and self-heating, and a 2 to 5 kOhm base feed drops
@@ -37,7 +37,7 @@ fix now in the design and the bench or test that covers it.
      - high
      - Emitter rppd sized from the simulated VBE difference, base feeds
        of 500 Ohm or less, stage currents within 15 % at tt.
-     - power bench, sp at slow_hot.
+     - power testbench at five corners, sp at every corner.
    * - R3
      - Stage 2 on PTAT bias runs at 0.87 of nominal at fast_cold, where
        gain is highest, and IP1dB falls below -24 dBm.
@@ -67,21 +67,23 @@ fix now in the design and the bench or test that covers it.
      - Stacked sink with the upper base from a low-impedance divider,
        every VCE at most 1.45 V, base resistance under 2 kOhm. The fifth
        corner fast_hot.
-     - power prints each sink device's VCE and base current, loops gives
-       the phase margin of the vb2 loop.
+     - power (make corners) prints each sink device's VCE and base
+       current, loops gives the phase margin of the vb2 loop.
    * - R7
      - A shunt cannot supply the common-base base currents, and the bias
        total came to 0.84 to 1.05 mA against 0.8 mA.
      - medium
      - rppd pull-up sources the base currents, every bias branch in the
        budget.
-     - power prints each bias branch current.
+     - power prints each bias branch current at every corner.
    * - R8
      - A 11 to 14 ns bias time constant lets compression move the bias
        after a short p1db run reads, so IP1dB reads 1 dB high.
      - medium
-     - Bias time constant under 3 ns, every power run for 16 ns, the
-       reduction refuses drifting or collapsed bias and fails with no
+     - Bias time constant under 3 ns (1.2 to 1.7 ns at bb1 and bb3,
+       measured on the first cut with four-emitter stage devices),
+       every power run for 12 ns,
+       the reduction refuses drifting or collapsed bias and fails with no
        compression.
      - p1db bench and the tests of meas.p1db.
    * - R9
