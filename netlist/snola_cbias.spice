@@ -28,7 +28,7 @@ xrr    er    gnd   gnd   rppd w=0.5u l=100u b=0        $ 51k, 26 uA
 * error pair
 xrcn   vb2   cn    gnd   rppd w=0.5u l=60u b=0         $ 31k, keeps qn below 1.45 V VCE
 xqn    cn    er    t     gnd  npn13G2 Nx=1
-xqp1   md    vh    t     gnd  npn13G2 Nx=10
+xqp1   md    vh    t     gnd  npn13G2 Nx=10             $ four of 10, 40 x the area of qn
 xqp2   md    vh    t     gnd  npn13G2 Nx=10
 xqp3   md    vh    t     gnd  npn13G2 Nx=10
 xqp4   md    vh    t     gnd  npn13G2 Nx=10
@@ -55,7 +55,7 @@ xrpu   vcc   vb2   gnd   rppd w=2u l=10.8u b=0         $ 1.4k, 59 uA sink left a
 
 * stack
 xqt    vb2   tb    s     gnd  npn13G2 Nx=10            $ low density lifts s to VBE plus 30 mV
-xqb1   s     g     gnd   gnd  npn13G2 Nx=10
+xqb1   s     g     gnd   gnd  npn13G2 Nx=10             $ two of 10 share the sink, at low density
 xqb2   s     g     gnd   gnd  npn13G2 Nx=10
 
 * mirror input, 1:20

@@ -20,7 +20,7 @@
 xra    vreg  na    gnd   rppd w=0.5u l=40u b=0         $ 20.5k, 0.43 V PTAT drop at 27 C
 xrb    vreg  d     gnd   rppd w=0.5u l=40u b=0         $ equal to ra
 xqa    na    d     gnd   gnd  npn13G2 Nx=1
-xqb    d     d     eb    gnd  npn13G2 Nx=8
+xqb    d     d     eb    gnd  npn13G2 Nx=8              $ eight times qa, VT ln 8 across r1
 xr1    eb    gnd   gnd   rppd w=0.5u l=4.8u b=0        $ 2.6k, 21 uA
 
 * first inversion
@@ -45,8 +45,8 @@ xrs    vcc   vx    gnd   rppd w=0.5u l=1308u b=0       $ 660k, 2.4 uA
 xrx    vx    nx    gnd   rppd w=0.5u l=187u b=0        $ 95k, vx about 0.22 V over one VBE
 xqx    nx    nx    gnd   gnd  npn13G2 Nx=1
 xqt    es    nx    gnd   gnd  npn13G2 Nx=8             $ tail of 8 x rs current, twice the rp1 current
-xqs    n1    vx    es    gnd  npn13G2 Nx=4
-xqk    cg2   vreg  es    gnd  npn13G2 Nx=4
+xqs    n1    vx    es    gnd  npn13G2 Nx=4              $ steers the tail into n1 while vreg is low
+xqk    cg2   vreg  es    gnd  npn13G2 Nx=4              $ takes the tail once vreg has risen
 
 .ends snola_ref_cell
 
@@ -59,7 +59,7 @@ xqk    cg2   vreg  es    gnd  npn13G2 Nx=4
 
 * follower
 xrcf   vcc   cf    gnd   rppd w=2u l=5u b=0            $ 680R, keeps qf below 1.45 V VCE
-xqf    cf    ng    vreg  gnd  npn13G2 Nx=4
+xqf    cf    ng    vreg  gnd  npn13G2 Nx=4              $ drives vreg and both reference feeds
 
 * mirror references
 xrf1   vreg  iref1 gnd   rppd w=1u l=7.03u b=0         $ 1.9k, 156 uA into qm1
