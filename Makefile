@@ -39,7 +39,7 @@ corners: setup
 	  mkdir -p build/corners/$$corner; \
 	  cp build/signoff/snola.sim.power/spec/power/$$corner/run.log build/corners/$$corner/power.log; \
 	done
-	$(VENV)/bin/python doc/results_table.py build/corners
+	$(VENV)/bin/python doc/results_table.py bias build/corners
 
 # ----------------------------------------------------------------------
 # Tests, then sign-off of every configuration

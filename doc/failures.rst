@@ -164,3 +164,10 @@ With powers up to -12 dBm the p1db testbench found no 1 dB compression at
 slow_hot, where the gain is 7.7 dB, and the reduction refused the run. The
 sweep now runs -40 dBm for the reference and then -30 to -6 dBm in 4 dB
 steps.
+
+1.20 Noise density in the wrong unit
+------------------------------------
+
+ngspice writes the .noise spectrum in V/sqrt(Hz) unless sqrnoise is set,
+and the noise reduction refuses anything but V^2/Hz, so the first noise
+testbench gave no figure. The testbench sets sqrnoise before the analysis.

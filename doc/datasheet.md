@@ -30,7 +30,7 @@ The stage devices and the main passives are given below, at the values in netlis
 | Cin, Cm, Cout | 370, 18, 12 fF | stage-2 load line 180 Ω a side |
 | Common-base rails | 2.2 pF a stage behind 20 Ω rsil | bases reach them through 5 µm straps |
 
-The tank frequencies and loaded Q were read from the differential impedance at o1 and o2 in the tuning runs at tt, before the common-base base straps were modelled.
+The tank frequencies and loaded Q were read from the differential impedance at o1 and o2 in the tuning runs at tt, before the common-base base straps were modelled. The fT figures come from an AC run of one npn13G2 at 2.5 mA and VCE 1.25 V at tt, run by hand on the kit's card, and the load line from the same tuning runs. All are schematic figures.
 
 ## 4 Operating conditions
 
