@@ -171,3 +171,37 @@ steps.
 ngspice writes the .noise spectrum in V/sqrt(Hz) unless sqrnoise is set,
 and the noise reduction refuses anything but V^2/Hz, so the first noise
 testbench gave no figure. The testbench sets sqrnoise before the analysis.
+
+1.21 p1db testbench time
+------------------------
+
+The p1db testbench took 15.5 minutes at tt on one core, eight powers of
+12 ns each, and set the length of CI. The testbench now runs the -40 dBm
+reference for 4 ns and then walks the same 4 dB grid from the reference
+gain, upwards until one run is compressed by more than 1.05 dB and
+downwards until one is compressed by less than 0.95 dB, with 9 ns a run.
+The table below compares the settings on the tree before the change, each
+run by signoff sim with only the bracketing powers (-40, -18 and -14 dBm
+at tt, -40, -22 and -18 dBm at fast_cold) on a loaded machine, except the
+first row, which is the CI run.
+
+=====================================  ==========  ==========  ==============
+Settings                               tt (dBm)    fast_cold   CPU a corner
+=====================================  ==========  ==========  ==============
+8 powers, 12 ns, 0.4 ps (CI)           -14.24      -18.69      15.5 min at tt
+3 powers, 12 ns, 0.4 ps                -14.237     -18.693     184 s, 145 s
+3 powers, 6 ns, 0.4 ps                 -14.290     -18.788
+3 powers, 9 ns, 0.4 ps                             -18.725
+3 powers, 12 ns, 0.6 ps                            -18.803
+3 powers, 6 ns, 0.8 ps                 refused     -18.886
+walk, 9 ns, 0.4 ps, reltol 1e-3        -14.223     -18.123     106 s, 132 s
+walk, 9 ns, 0.4 ps (kept)              -14.259     -18.724     233 s, 105 s
+=====================================  ==========  ==========  ==============
+
+The kept settings move ip1db by 0.022 dB at tt and 0.031 dB at fast_cold.
+A step of 0.8 ps is refused by the reduction (under ten points a cycle),
+and 0.6 ps and a relaxed reltol both move the gain of the compressed runs
+enough to shift the 1 dB point across a grid point. The walk needs three
+runs where the first compressed run lands clear of 1 dB and four where it
+lands within 0.05 dB of it, as at tt, where the extra run at -10 dBm costs
+most of the 233 s.
