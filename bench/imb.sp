@@ -1,6 +1,6 @@
 SNOLA imb bench
 * ======================================================================
-* imb.sp   Output amplitude imbalance at 140 GHz
+* imb.sp   Output imbalance and gain at 140 GHz
 * ======================================================================
 
 .include ../netlist/snola.spice
@@ -15,6 +15,7 @@ rbond  vbnd  vcc   0.5
 * ----------------------------------------------------------------------
 * 100 ohm differential source and load
 * ----------------------------------------------------------------------
+* The two halves of the source make an EMF of 1 V between sp and sn.
 vsp    sp    0     dc 0 ac 0.5
 vsn    sn    0     dc 0 ac 0.5 180
 rsp    sp    inp   50
@@ -34,6 +35,8 @@ echo "istage1_ma = $&i1"
 echo "istage2_ma = $&i2"
 ac lin 1 140e9 140e9
 let imb = db(v(outp)) - db(v(outn))
+let s21 = db(2*(v(outp) - v(outn)))
 echo "imbalance_db = $&imb"
+echo "s21_140_db = $&s21"
 .endc
 .end
