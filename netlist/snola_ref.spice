@@ -9,44 +9,70 @@
 * ----------------------------------------------------------------------
 * Delta-VBE cell, error stages and start-up
 * ----------------------------------------------------------------------
-* The cell is fed from vreg. Qa senses the difference between the 1:8
+* The cell is fed from vreg. Qa senses the difference between the 1:20
 * pair, Qg1 and Qg2 invert it twice and ng drives the follower, so the
-* loop holds Qa and Qb at equal currents of VT ln 8 / R1. While vreg is
+* loop holds Qa and Qb near equal currents of VT ln 20 / R1. While vreg is
 * under about 0.8 V, Qg1 cannot sink the rp1 current and Qg2 holds ng low,
 * so the cell stays off until the start-up branch pulls n1 down.
 .subckt snola_ref_cell vcc gnd vreg ng
 
-* 1:8 cell
-xra    vreg  na    gnd   rppd w=0.5u l=40u b=0         $ 20.5k, 0.43 V PTAT drop at 27 C
-xrb    vreg  d     gnd   rppd w=0.5u l=40u b=0         $ equal to ra
-xqa    na    d     gnd   gnd  npn13G2 Nx=1
-xqb    d     d     eb    gnd  npn13G2 Nx=8              $ eight times qa, VT ln 8 across r1
-xr1    eb    gnd   gnd   rppd w=0.5u l=4.8u b=0        $ 2.6k, 21 uA
+* 1:20 cell
+* The kit draws one emitter-area error for each instance whatever its
+* emitter count, so both halves of the pair are built from many instances.
+xra    vreg  na    gnd   rppd w=1u l=88.7u b=0         $ 23k, 0.48 V PTAT drop at 27 C
+xrb    vreg  d     gnd   rppd w=1u l=88.7u b=0         $ equal to ra
+xqa1   na    d     gnd   gnd  npn13G2 Nx=1              $ eight instances, so the pair error reaching vreg is cut by four
+xqa2   na    d     gnd   gnd  npn13G2 Nx=1
+xqa3   na    d     gnd   gnd  npn13G2 Nx=1
+xqa4   na    d     gnd   gnd  npn13G2 Nx=1
+xqa5   na    d     gnd   gnd  npn13G2 Nx=1
+xqa6   na    d     gnd   gnd  npn13G2 Nx=1
+xqa7   na    d     gnd   gnd  npn13G2 Nx=1
+xqa8   na    d     gnd   gnd  npn13G2 Nx=1
+xqb1   d     d     eb    gnd  npn13G2 Nx=10             $ sixteen of 10, twenty times the area of qa
+xqb2   d     d     eb    gnd  npn13G2 Nx=10
+xqb3   d     d     eb    gnd  npn13G2 Nx=10
+xqb4   d     d     eb    gnd  npn13G2 Nx=10
+xqb5   d     d     eb    gnd  npn13G2 Nx=10
+xqb6   d     d     eb    gnd  npn13G2 Nx=10
+xqb7   d     d     eb    gnd  npn13G2 Nx=10
+xqb8   d     d     eb    gnd  npn13G2 Nx=10
+xqb9   d     d     eb    gnd  npn13G2 Nx=10
+xqb10  d     d     eb    gnd  npn13G2 Nx=10
+xqb11  d     d     eb    gnd  npn13G2 Nx=10
+xqb12  d     d     eb    gnd  npn13G2 Nx=10
+xqb13  d     d     eb    gnd  npn13G2 Nx=10
+xqb14  d     d     eb    gnd  npn13G2 Nx=10
+xqb15  d     d     eb    gnd  npn13G2 Nx=10
+xqb16  d     d     eb    gnd  npn13G2 Nx=10
+xr1    eb    gnd   gnd   rppd w=2u l=28.2u b=0         $ 3.7k, 21 uA, wide for matching
 
 * first inversion
-xrp1   vcc   n1    gnd   rppd w=0.5u l=327u b=0        $ 170k, 10 uA
+xrp1a  vcc   n1t   gnd   rppd w=0.5u l=194u b=0        $ 100k, the start-up pulls n1t
+xrp1b  n1t   n1    gnd   rppd w=0.5u l=428u b=0        $ 220k, 5 uA, holds n1t over vx
 xqg1   n1    na    eg1   gnd  npn13G2 Nx=1
 xre1   eg1   gnd   gnd   rppd w=0.5u l=4.8u b=0        $ 2.6k, holds the stage gain near 25 dB
 
 * second inversion
-xrp2   vcc   ng    gnd   rppd w=1u l=8.9u b=0          $ 2.36k, 27 uA left in qg2 at slow_cold
+xrp2   vcc   ng    gnd   rppd w=1u l=8.9u b=0          $ 2.36k
 xqd2   ng    ng    cg2   gnd  npn13G2 Nx=2             $ keeps qg2 below 1.45 V VCE
 xqg2   cg2   n1    gnd   gnd  npn13G2 Nx=2             $ no emitter resistor, so ng falls under 0.9 V when dead
 xcm    ng    n1    cap_cmim w=28u l=28u                $ 1.2 pF Miller
 
 * start-up
-* The qt tail is steered by vreg against vx. While vreg is low it flows
-* through qs and pulls n1 down. Once vreg passes vx, qk takes it from cg2,
-* where it replaces part of the qg2 current and costs no supply current.
-* No device here saturates in normal operation, because a saturated
-* npn13G2 draws a false base current that grows as the time step shrinks
-* and makes fine-step transients drift.
-xrs    vcc   vx    gnd   rppd w=0.5u l=1308u b=0       $ 660k, 2.4 uA
-xrx    vx    nx    gnd   rppd w=0.5u l=187u b=0        $ 95k, vx about 0.22 V over one VBE
-xqx    nx    nx    gnd   gnd  npn13G2 Nx=1
-xqt    es    nx    gnd   gnd  npn13G2 Nx=8             $ tail of 8 x rs current, twice the rp1 current
-xqs    n1    vx    es    gnd  npn13G2 Nx=4              $ steers the tail into n1 while vreg is low
-xqk    cg2   vreg  es    gnd  npn13G2 Nx=4              $ takes the tail once vreg has risen
+* The qt tail is steered by ng against vx, two VBE up. While the cell is
+* dead ng sits near one VBE, so the tail flows through qs and pulls n1t
+* down, which starves qg2. Once ng has risen, the diode qk takes the tail
+* from ng, where it replaces part of the qg2 current and costs no supply
+* current. The tail then sits a VBE under ng, so no device here saturates
+* in normal operation, because a saturated npn13G2 draws a false base
+* current that grows as the time step shrinks.
+xrs    vcc   vx    gnd   rppd w=0.5u l=565u b=0        $ 290k, 3.7 uA
+xqx1   vx    vx    nx2   gnd  npn13G2 Nx=1
+xqx2   nx2   nx2   gnd   gnd  npn13G2 Nx=1
+xqt    es    nx2   gnd   gnd  npn13G2 Nx=8             $ tail of 8 x rs current, over the rp1a current when dead
+xqs    n1t   vx    es    gnd  npn13G2 Nx=4             $ steers the tail into n1t while ng is low
+xqk    ng    ng    es    gnd  npn13G2 Nx=4             $ takes the tail once ng has risen
 
 .ends snola_ref_cell
 
