@@ -49,10 +49,10 @@ save vsup#branch v(vcc) v(xdut.vb2) v(xdut.iref1) v(xdut.iref3)
 + v(xdut.xref.vreg) v(xdut.xcbias.xsink.s) v(xdut.x1p) v(xdut.x1n)
 + l.xdut.xle1p.l1#branch l.xdut.xle1n.l1#branch
 + l.xdut.xle2p.l1#branch l.xdut.xle2n.l1#branch
-+ @q.xdut.xref.xcell.xqa.qnpn13g2[ic] @q.xdut.xref.xcell.xqb.qnpn13g2[ic]
++ @n.xdut.xref.xcell.xra.nr1[ibody] @n.xdut.xref.xcell.xrb.nr1[ibody]
 + @q.xdut.xref.xcell.xqg2.qnpn13g2[ic] @q.xdut.xref.xdrive.xqf.qnpn13g2[ic]
 + @q.xdut.xref.xcell.xqt.qnpn13g2[ic]
-+ @n.xdut.xref.xcell.xrp1.nr1[ibody] @n.xdut.xref.xcell.xrp2.nr1[ibody]
++ @n.xdut.xref.xcell.xrp1a.nr1[ibody] @n.xdut.xref.xcell.xrp2.nr1[ibody]
 + @n.xdut.xref.xcell.xrs.nr1[ibody] @n.xdut.xref.xdrive.xrcf.nr1[ibody]
 + @n.xdut.xref.xdrive.xrf1.nr1[ibody] @n.xdut.xref.xdrive.xrf3.nr1[ibody]
 + @n.xdut.xref.xdrive.xrc3.nr1[ibody]
@@ -68,11 +68,11 @@ let rf1 = @n.xdut.xref.xdrive.xrf1.nr1[ibody]
 let rf3 = @n.xdut.xref.xdrive.xrf3.nr1[ibody]
 let rc3 = @n.xdut.xref.xdrive.xrc3.nr1[ibody]
 let rcf = @n.xdut.xref.xdrive.xrcf.nr1[ibody]
-let rp1 = @n.xdut.xref.xcell.xrp1.nr1[ibody]
+let rp1 = @n.xdut.xref.xcell.xrp1a.nr1[ibody]
 let rp2 = @n.xdut.xref.xcell.xrp2.nr1[ibody]
 let rs = @n.xdut.xref.xcell.xrs.nr1[ibody]
-let qa = @q.xdut.xref.xcell.xqa.qnpn13g2[ic]
-let qb = @q.xdut.xref.xcell.xqb.qnpn13g2[ic]
+let ra = @n.xdut.xref.xcell.xra.nr1[ibody]
+let rb = @n.xdut.xref.xcell.xrb.nr1[ibody]
 let qg2 = @q.xdut.xref.xcell.xqg2.qnpn13g2[ic]
 let qt = @q.xdut.xref.xcell.xqt.qnpn13g2[ic]
 let vreg = v(xdut.xref.vreg)[last]
@@ -80,7 +80,7 @@ let vm1 = v(xdut.iref1)[last]
 let vm3 = v(xdut.iref3)[last]
 let iref1 = -1e6*rf1[last]
 let iref3 = -1e6*(rf3[last] + rc3[last])
-let icell = 1e6*(qa[last] + qb[last])
+let icell = -1e6*(ra[last] + rb[last])
 let istart = -1e6*rs[last]
 let itail = 1e6*qt[last]
 let ishunt = 1e6*qg2[last]

@@ -18,7 +18,7 @@
 .subckt snola_cbias_sense vcc gnd vb2 tb md
 
 * vcc/2
-xrh1   vcc   vh    gnd   rppd w=0.5u l=362.9u b=0      $ 184k, vh 37 mV over vcc/2 to match the stage VBE
+xrh1   vcc   vh    gnd   rppd w=0.5u l=358.3u b=0      $ 182k, vh 45 mV over vcc/2, centres the cascode nodes over the corners
 xrh2   vh    gnd   gnd   rppd w=0.5u l=385u b=0        $ 200k
 
 * replica VBE
@@ -28,10 +28,10 @@ xrr    er    gnd   gnd   rppd w=0.5u l=100u b=0        $ 51k, 26 uA
 * error pair
 xrcn   vb2   cn    gnd   rppd w=0.5u l=60u b=0         $ 31k, keeps qn below 1.45 V VCE
 xqn    cn    er    t     gnd  npn13G2 Nx=1
-xqp1   md    vh    t     gnd  npn13G2 Nx=10             $ four of 10, 40 x the area of qn
-xqp2   md    vh    t     gnd  npn13G2 Nx=10
-xqp3   md    vh    t     gnd  npn13G2 Nx=10
-xqp4   md    vh    t     gnd  npn13G2 Nx=10
+xqp1   mdt   vh    t     gnd  npn13G2 Nx=10             $ four of 10, 40 x the area of qn
+xqp2   mdt   vh    t     gnd  npn13G2 Nx=10
+xqp3   mdt   vh    t     gnd  npn13G2 Nx=10
+xqp4   mdt   vh    t     gnd  npn13G2 Nx=10
 xrt    t     gnd   gnd   rppd w=0.5u l=48u b=0         $ 25k, 25 uA tail
 
 * upper base divider
@@ -41,7 +41,10 @@ xqq1   tb    tb    q     gnd  npn13G2 Nx=1
 xqq2   q     q     gnd   gnd  npn13G2 Nx=1
 
 * sink feed
-xrff   vb2   md    gnd   rppd w=0.5u l=70u b=0         $ 36k, 20 x (vb2 - 2 VBE) / rff tracks the pull-up
+* The pair takes its current at mdt, above md, so that qp keeps its
+* collector over vh at fast_hot, where md is only two VBE.
+xrff   vb2   mdt   gnd   rppd w=0.5u l=63.95u b=0      $ 33k, 20 x (vb2 - 2 VBE) / 36k tracks the pull-up
+xrffm  mdt   md    gnd   rppd w=0.5u l=19.2u b=0       $ 10k
 
 .ends snola_cbias_sense
 

@@ -30,19 +30,28 @@ xcoutn o2n   outn  cap_cmim w=2.78u l=2.78u         $ 12 fF
 * ----------------------------------------------------------------------
 * Mirrors
 * ----------------------------------------------------------------------
-* Qm1 and Qm3 run one emitter at about an eighth of the stage density.
-* Each emitter rppd is sized from the simulated VBE difference at tt,
-* which holds emitter resistance, self-heating and the stage base current.
-* The stage currents are set about 4 and 7 % under nominal at tt. The
-* corners move them by -21 to +31 %, mostly through the emitter
-* resistance of the two-emitter stage devices, and the fast corners must
-* stay under 1.3 times nominal.
-xqm1   iref1 iref1 em1   gnd  npn13G2 Nx=1
-xrem1  em1   gnd   gnd   rppd w=2u l=4.68u b=0         $ 640R, 5.0 mA in stage 1 at tt
+* Each mirror is four one-emitter instances, because the kit draws one
+* emitter-area error per instance and one device would set both sides of
+* its stage. They run at about a thirtieth of the stage density, and the
+* emitter rppd is sized from the simulated stage currents at tt.
+* The bases take their current through rbm, so the mirror input rises by
+* the base current times rbm. That lifts the stage currents where beta is
+* low, at slow_hot, which offsets the wcs emitter resistance of the stage
+* devices. The stage base currents flow through rbb and not rbm.
+xqm1a  iref1 mb1   em1   gnd  npn13G2 Nx=1
+xqm1b  iref1 mb1   em1   gnd  npn13G2 Nx=1
+xqm1c  iref1 mb1   em1   gnd  npn13G2 Nx=1
+xqm1d  iref1 mb1   em1   gnd  npn13G2 Nx=1
+xrbm1  iref1 mb1   gnd   rppd w=0.5u l=233.3u b=0      $ 120k, 0.2 uA base current at tt
+xrem1  em1   gnd   gnd   rppd w=2u l=5.98u b=0         $ 810R, 5.0 mA in stage 1 at tt
 xrbb1  iref1 bb1   gnd   rppd w=1u l=1.54u b=0         $ 470R, 1.2 ns with the bb1 cap
 
-xqm3   iref3 iref3 em3   gnd  npn13G2 Nx=1
-xrem3  em3   gnd   gnd   rppd w=2u l=4.02u b=0         $ 555R, 5.85 mA in stage 2 at tt
+xqm3a  iref3 mb3   em3   gnd  npn13G2 Nx=1
+xqm3b  iref3 mb3   em3   gnd  npn13G2 Nx=1
+xqm3c  iref3 mb3   em3   gnd  npn13G2 Nx=1
+xqm3d  iref3 mb3   em3   gnd  npn13G2 Nx=1
+xrbm3  iref3 mb3   gnd   rppd w=0.5u l=291.6u b=0      $ 150k, holds stage 2 within 5 % at slow_hot
+xrem3  em3   gnd   gnd   rppd w=2u l=4.07u b=0         $ 560R, 6.0 mA in stage 2 at tt
 xrbb3  iref3 bb3   gnd   rppd w=1u l=1.54u b=0         $ 470R, 1.1 ns with the bb3 cap
 
 * ----------------------------------------------------------------------

@@ -51,12 +51,12 @@ xr1    eb    gnd   gnd   rppd w=2u l=28.2u b=0         $ 3.7k, 21 uA, wide for m
 xrp1a  vcc   n1t   gnd   rppd w=0.5u l=194u b=0        $ 100k, the start-up pulls n1t
 xrp1b  n1t   n1    gnd   rppd w=0.5u l=428u b=0        $ 220k, 5 uA, holds n1t over vx
 xqg1   n1    na    eg1   gnd  npn13G2 Nx=1
-xre1   eg1   gnd   gnd   rppd w=0.5u l=4.8u b=0        $ 2.6k, holds the stage gain near 25 dB
+xre1   eg1   gnd   gnd   rppd w=0.5u l=2.26u b=0       $ 1.3k, keeps na under n1 and the stage gain near 25 dB
 
 * second inversion
-xrp2   vcc   ng    gnd   rppd w=1u l=8.9u b=0          $ 2.36k
+xrp2   vcc   ng    gnd   rppd w=1u l=6.89u b=0         $ 1.85k, leaves qg2 its current at slow_cold after rc3 and the tail
 xqd2   ng    ng    cg2   gnd  npn13G2 Nx=2             $ keeps qg2 below 1.45 V VCE
-xqg2   cg2   n1    gnd   gnd  npn13G2 Nx=2             $ no emitter resistor, so ng falls under 0.9 V when dead
+xqg2   cg2   n1    gnd   gnd  npn13G2 Nx=1             $ one emitter holds n1 over na, no emitter resistor so ng falls when dead
 xcm    ng    n1    cap_cmim w=28u l=28u                $ 1.2 pF Miller
 
 * start-up
@@ -89,8 +89,8 @@ xqf    cf    ng    vreg  gnd  npn13G2 Nx=4              $ drives vreg and both r
 
 * mirror references
 xrf1   vreg  iref1 gnd   rppd w=1u l=7.03u b=0         $ 1.9k, 156 uA into qm1
-xrf3   vreg  iref3 gnd   rppd w=1u l=14.67u b=0        $ 3.8k, PTAT share of iref3
-xrc3   ng    iref3 gnd   rppd w=1u l=35.21u b=0        $ 9.1k, CTAT share of iref3, 190 uA in all
+xrf3   vreg  iref3 gnd   rppd w=1u l=34.55u b=0        $ 9.0k, PTAT share of iref3
+xrc3   ng    iref3 gnd   rppd w=1u l=23.72u b=0        $ 6.2k, CTAT share of iref3, holds stage 2 flat
 
 .ends snola_ref_drive
 
