@@ -54,6 +54,8 @@ rtk    tk    0     1k
 set num_threads=1
 save v(vcc) v(tk) v(xdut.xref.vreg) v(xdut.vb2) v(xdut.x1p) v(xdut.x1n)
 + v(xdut.xcore.m2p) v(xdut.xcore.m2n)
++ v(xdut.c1p) v(xdut.c1n) v(xdut.e1p) v(xdut.e1n) v(xdut.o1p) v(xdut.o1n)
++ v(xdut.e3p) v(xdut.e3n) v(xdut.o2p) v(xdut.o2n)
 + l.xdut.xle1p.l1#branch l.xdut.xle1n.l1#branch
 + l.xdut.xle2p.l1#branch l.xdut.xle2n.l1#branch
 let tstop = tramp + 3e-6
@@ -83,6 +85,16 @@ if settle lt 0
   let settle = 0
 end
 
+* largest VCE of Q1 to Q4 over the whole run
+let vce = vecmax(v(xdut.c1p) - v(xdut.e1p))
+let vce = max(vce, vecmax(v(xdut.c1n) - v(xdut.e1n)))
+let vce = max(vce, vecmax(v(xdut.o1p) - v(xdut.x1p)))
+let vce = max(vce, vecmax(v(xdut.o1n) - v(xdut.x1n)))
+let vce = max(vce, vecmax(v(xdut.xcore.m2p) - v(xdut.e3p)))
+let vce = max(vce, vecmax(v(xdut.xcore.m2n) - v(xdut.e3n)))
+let vce = max(vce, vecmax(v(xdut.o2p) - v(xdut.xcore.m2p)))
+let vce = max(vce, vecmax(v(xdut.o2n) - v(xdut.xcore.m2n)))
+
 let last = length(time) - 1
 let i1 = 1e3*(i1p[last] + i1n[last])
 let i2 = 1e3*(i2p[last] + i2n[last])
@@ -93,5 +105,6 @@ echo "istage1_ma = $&i1"
 echo "istage2_ma = $&i2"
 echo "vreg_v = $&vreg"
 echo "vb2_v = $&vb2"
+echo "vce_ramp_max_v = $&vce"
 .endc
 .end
