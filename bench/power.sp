@@ -31,7 +31,8 @@ rln    outn  0     50
 * Branch currents of the schematic-only blocks are read from their
 * devices, rppd body current being positive from pin 2 to pin 1.
 .csparam vdd = {vdd}
-* Gear integration avoids time-step stalls of the self-heating HBTs.
+* Gear integration and a 2 ns largest step avoid time-step stalls of the
+* self-heating HBTs near zero current during the ramp.
 .options method=gear
 .control
 set num_threads=1
@@ -51,7 +52,7 @@ save vsup#branch v(vcc) v(xdut.vb2) v(xdut.iref1) v(xdut.iref3)
 + l.xdut.xle2p.l1#branch l.xdut.xle2n.l1#branch
 + @n.xdut.xref.xcell.xra.nr1[ibody] @n.xdut.xref.xcell.xrb.nr1[ibody]
 + @q.xdut.xref.xcell.xqg2.qnpn13g2[ic] @q.xdut.xref.xdrive.xqf.qnpn13g2[ic]
-+ @q.xdut.xref.xcell.xqt.qnpn13g2[ic]
++ @n.xdut.xref.xcell.xrt.nr1[ibody]
 + @n.xdut.xref.xcell.xrp1a.nr1[ibody] @n.xdut.xref.xcell.xrp2.nr1[ibody]
 + @n.xdut.xref.xcell.xrs.nr1[ibody] @n.xdut.xref.xdrive.xrcf.nr1[ibody]
 + @n.xdut.xref.xdrive.xrf1.nr1[ibody] @n.xdut.xref.xdrive.xrf3.nr1[ibody]
@@ -59,7 +60,7 @@ save vsup#branch v(vcc) v(xdut.vb2) v(xdut.iref1) v(xdut.iref3)
 + @n.xdut.xcbias.xsink.xrpu.nr1[ibody] @n.xdut.xcbias.xsense.xrh1.nr1[ibody]
 + @q.xdut.xcbias.xsink.xqt.qnpn13g2[ic] @q.xdut.xcbias.xsink.xqt.qnpn13g2[ib]
 + @q.xdut.xcbias.xsink.xqb1.qnpn13g2[ib] @q.xdut.xcbias.xsink.xqb2.qnpn13g2[ib]
-tran 1n 2u 0 5n
+tran 1n 2u 0 2n
 
 let last = length(time) - 1
 
@@ -74,7 +75,7 @@ let rs = @n.xdut.xref.xcell.xrs.nr1[ibody]
 let ra = @n.xdut.xref.xcell.xra.nr1[ibody]
 let rb = @n.xdut.xref.xcell.xrb.nr1[ibody]
 let qg2 = @q.xdut.xref.xcell.xqg2.qnpn13g2[ic]
-let qt = @q.xdut.xref.xcell.xqt.qnpn13g2[ic]
+let rt = @n.xdut.xref.xcell.xrt.nr1[ibody]
 let vreg = v(xdut.xref.vreg)[last]
 let vm1 = v(xdut.iref1)[last]
 let vm3 = v(xdut.iref3)[last]
@@ -82,7 +83,7 @@ let iref1 = -1e6*rf1[last]
 let iref3 = -1e6*(rf3[last] + rc3[last])
 let icell = -1e6*(ra[last] + rb[last])
 let istart = -1e6*rs[last]
-let itail = 1e6*qt[last]
+let itail = -1e6*rt[last]
 let ishunt = 1e6*qg2[last]
 let iref = -1e6*(rcf[last] + rp1[last] + rp2[last] + rs[last])
 

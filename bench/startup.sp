@@ -48,7 +48,8 @@ rtk    tk    0     1k
 * x1p, x1n, m2p, m2n - vcc/2   within 50 mV
 * stage 1, each side           0.6 to 1.3 of 2.5 mA x T / 300.15 K
 * stage 2, each side           0.6 to 1.3 of 3.0 mA
-* Gear integration avoids time-step stalls of the self-heating HBTs.
+* Gear integration and a 2 ns largest step avoid time-step stalls of the
+* self-heating HBTs near zero current, which the dead reference reaches.
 .options method=gear
 .control
 set num_threads=1
@@ -59,7 +60,7 @@ save v(vcc) v(tk) v(xdut.xref.vreg) v(xdut.vb2) v(xdut.x1p) v(xdut.x1n)
 + l.xdut.xle1p.l1#branch l.xdut.xle1n.l1#branch
 + l.xdut.xle2p.l1#branch l.xdut.xle2n.l1#branch
 let tstop = tramp + 3e-6
-tran 2n $&tstop 0 5n
+tran 2n $&tstop 0 2n
 
 let half = v(vcc)/2
 let i1p = l.xdut.xle1p.l1#branch

@@ -43,8 +43,8 @@ xqq2   q     q     gnd   gnd  npn13G2 Nx=1
 * sink feed
 * The pair takes its current at mdt, above md, so that qp keeps its
 * collector over vh at fast_hot, where md is only two VBE.
-xrff   vb2   mdt   gnd   rppd w=0.5u l=63.95u b=0      $ 33k, 20 x (vb2 - 2 VBE) / 36k tracks the pull-up
-xrffm  mdt   md    gnd   rppd w=0.5u l=19.2u b=0       $ 10k
+xrff   vb2   mdt   gnd   rppd w=0.5u l=65.9u b=0       $ 34k, 20 x (vb2 - 2 VBE) / 36k tracks the pull-up
+xrffm  mdt   md    gnd   rppd w=0.5u l=15.3u b=0       $ 8k, more costs the g loop its margin at fast_cold
 
 .ends snola_cbias_sense
 

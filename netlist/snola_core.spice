@@ -43,7 +43,7 @@ xqm1b  iref1 mb1   em1   gnd  npn13G2 Nx=1
 xqm1c  iref1 mb1   em1   gnd  npn13G2 Nx=1
 xqm1d  iref1 mb1   em1   gnd  npn13G2 Nx=1
 xrbm1  iref1 mb1   gnd   rppd w=0.5u l=233.3u b=0      $ 120k, 0.2 uA base current at tt
-xrem1  em1   gnd   gnd   rppd w=2u l=5.98u b=0         $ 810R, 5.0 mA in stage 1 at tt
+xrem1  em1   gnd   gnd   rppd w=2u l=6.21u b=0         $ 840R, 5.0 mA in stage 1 at tt
 xrbb1  iref1 bb1   gnd   rppd w=1u l=1.54u b=0         $ 470R, 1.2 ns with the bb1 cap
 
 xqm3a  iref3 mb3   em3   gnd  npn13G2 Nx=1
@@ -51,7 +51,7 @@ xqm3b  iref3 mb3   em3   gnd  npn13G2 Nx=1
 xqm3c  iref3 mb3   em3   gnd  npn13G2 Nx=1
 xqm3d  iref3 mb3   em3   gnd  npn13G2 Nx=1
 xrbm3  iref3 mb3   gnd   rppd w=0.5u l=291.6u b=0      $ 150k, holds stage 2 within 5 % at slow_hot
-xrem3  em3   gnd   gnd   rppd w=2u l=4.07u b=0         $ 560R, 6.0 mA in stage 2 at tt
+xrem3  em3   gnd   gnd   rppd w=2u l=4.14u b=0         $ 570R, 6.0 mA in stage 2 at tt
 xrbb3  iref3 bb3   gnd   rppd w=1u l=1.54u b=0         $ 470R, 1.1 ns with the bb3 cap
 
 * ----------------------------------------------------------------------

@@ -48,8 +48,8 @@ xqb16  d     d     eb    gnd  npn13G2 Nx=10
 xr1    eb    gnd   gnd   rppd w=2u l=28.2u b=0         $ 3.7k, 21 uA, wide for matching
 
 * first inversion
-xrp1a  vcc   n1t   gnd   rppd w=0.5u l=194u b=0        $ 100k, the start-up pulls n1t
-xrp1b  n1t   n1    gnd   rppd w=0.5u l=428u b=0        $ 220k, 5 uA, holds n1t over vx
+xrp1a  vcc   n1t   gnd   rppd w=0.5u l=379.2u b=0      $ 195k, the start-up pulls n1t
+xrp1b  n1t   n1    gnd   rppd w=0.5u l=58.1u b=0       $ 30k, 7 uA, holds n1t over vx
 xqg1   n1    na    eg1   gnd  npn13G2 Nx=1
 xre1   eg1   gnd   gnd   rppd w=0.5u l=2.26u b=0       $ 1.3k, keeps na under n1 and the stage gain near 25 dB
 
@@ -57,22 +57,22 @@ xre1   eg1   gnd   gnd   rppd w=0.5u l=2.26u b=0       $ 1.3k, keeps na under n1
 xrp2   vcc   ng    gnd   rppd w=1u l=6.89u b=0         $ 1.85k, leaves qg2 its current at slow_cold after rc3 and the tail
 xqd2   ng    ng    cg2   gnd  npn13G2 Nx=2             $ keeps qg2 below 1.45 V VCE
 xqg2   cg2   n1    gnd   gnd  npn13G2 Nx=1             $ one emitter holds n1 over na, no emitter resistor so ng falls when dead
-xcm    ng    n1    cap_cmim w=28u l=28u                $ 1.2 pF Miller
+xcm    ng    n1    cap_cmim w=34.6u l=34.6u            $ 1.8 pF Miller, 56 deg or more at fast_cold
 
 * start-up
-* The qt tail is steered by ng against vx, two VBE up. While the cell is
-* dead ng sits near one VBE, so the tail flows through qs and pulls n1t
-* down, which starves qg2. Once ng has risen, the diode qk takes the tail
-* from ng, where it replaces part of the qg2 current and costs no supply
-* current. The tail then sits a VBE under ng, so no device here saturates
-* in normal operation, because a saturated npn13G2 draws a false base
-* current that grows as the time step shrinks.
-xrs    vcc   vx    gnd   rppd w=0.5u l=565u b=0        $ 290k, 3.7 uA
-xqx1   vx    vx    nx2   gnd  npn13G2 Nx=1
-xqx2   nx2   nx2   gnd   gnd  npn13G2 Nx=1
-xqt    es    nx2   gnd   gnd  npn13G2 Nx=8             $ tail of 8 x rs current, over the rp1a current when dead
-xqs    n1t   vx    es    gnd  npn13G2 Nx=4             $ steers the tail into n1t while ng is low
-xqk    ng    ng    es    gnd  npn13G2 Nx=4             $ takes the tail once ng has risen
+* The tail is steered by vreg against vx, about 0.2 V over one VBE. While
+* vreg is low it flows through qs and pulls n1t down, and n1 follows
+* through rp1b, which starves qg2. Once vreg passes vx, qk takes it from
+* ng, where it replaces part of the qg2 current and costs no supply
+* current. The tail is an rppd and qs pulls n1t rather than n1, so no
+* device here saturates in normal operation, because a saturated npn13G2
+* draws a false base current that grows as the time step shrinks.
+xrs    vcc   vx    gnd   rppd w=0.5u l=1557u b=0       $ 800k, 2 uA
+xrx    vx    nx    gnd   rppd w=0.5u l=214u b=0        $ 110k, vx 0.22 V over one VBE
+xqx    nx    nx    gnd   gnd  npn13G2 Nx=1
+xrt    es    gnd   gnd   rppd w=0.5u l=23.1u b=0       $ 12k, 16 uA while dead, over the rp1a current
+xqs    n1t   vx    es    gnd  npn13G2 Nx=4             $ steers the tail into n1t while vreg is low
+xqk    ng    vreg  es    gnd  npn13G2 Nx=4             $ takes the tail once vreg has risen
 
 .ends snola_ref_cell
 
