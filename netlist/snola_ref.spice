@@ -55,7 +55,7 @@ xre1   eg1   gnd   gnd   rppd w=0.5u l=2.26u b=0       $ 1.3k, keeps na under n1
 
 * second inversion
 xrp2   vcc   ng    gnd   rppd w=1u l=6.89u b=0         $ 1.85k, leaves qg2 its current at slow_cold after rc3 and the tail
-xqd2   ng    ng    cg2   gnd  npn13G2 Nx=2             $ keeps qg2 below 1.45 V VCE
+xqd2   ng    ng    cg2   gnd  npn13G2 Nx=8             $ keeps qg2 below 1.45 V VCE, and cg2 over vreg for qk
 xqg2   cg2   n1    gnd   gnd  npn13G2 Nx=1             $ one emitter holds n1 over na, no emitter resistor so ng falls when dead
 xcm    ng    n1    cap_cmim w=34.6u l=34.6u            $ 1.8 pF Miller, 56 deg or more at fast_cold
 
@@ -63,7 +63,7 @@ xcm    ng    n1    cap_cmim w=34.6u l=34.6u            $ 1.8 pF Miller, 56 deg o
 * The tail is steered by vreg against vx, about 0.2 V over one VBE. While
 * vreg is low it flows through qs and pulls n1t down, and n1 follows
 * through rp1b, which starves qg2. Once vreg passes vx, qk takes it from
-* ng, where it replaces part of the qg2 current and costs no supply
+* cg2, where it replaces part of the qg2 current and costs no supply
 * current. The tail is an rppd and qs pulls n1t rather than n1, so no
 * device here saturates in normal operation, because a saturated npn13G2
 * draws a false base current that grows as the time step shrinks.
@@ -72,7 +72,7 @@ xrx    vx    nx    gnd   rppd w=0.5u l=214u b=0        $ 110k, vx 0.22 V over on
 xqx    nx    nx    gnd   gnd  npn13G2 Nx=1
 xrt    es    gnd   gnd   rppd w=0.5u l=23.1u b=0       $ 12k, 16 uA while dead, over the rp1a current
 xqs    n1t   vx    es    gnd  npn13G2 Nx=4             $ steers the tail into n1t while vreg is low
-xqk    ng    vreg  es    gnd  npn13G2 Nx=4             $ takes the tail once vreg has risen
+xqk    cg2   vreg  es    gnd  npn13G2 Nx=4             $ takes the tail once vreg has risen
 
 .ends snola_ref_cell
 
