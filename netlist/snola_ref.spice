@@ -13,7 +13,8 @@
 * pair, Qg1 and Qg2 invert it twice and ng drives the follower, so the
 * loop holds Qa and Qb near equal currents of VT ln 20 / R1. While vreg is
 * under about 0.8 V, Qg1 cannot sink the rp1 current and Qg2 holds ng low,
-* so the cell stays off until the start-up branch pulls n1 down.
+* so the cell stays off until the start-up branch pulls n1t, and through
+* rp1b n1, down.
 .subckt snola_ref_cell vcc gnd vreg ng
 
 * 1:20 cell
@@ -88,7 +89,7 @@ xrcf   vcc   cf    gnd   rppd w=2u l=5u b=0            $ 680R, keeps qf below 1.
 xqf    cf    ng    vreg  gnd  npn13G2 Nx=4              $ drives vreg and both reference feeds
 
 * mirror references
-xrf1   vreg  iref1 gnd   rppd w=1u l=7.03u b=0         $ 1.9k, 156 uA into qm1
+xrf1   vreg  iref1 gnd   rppd w=1u l=7.03u b=0         $ 1.9k, 146 uA into qm1
 xrf3   vreg  iref3 gnd   rppd w=1u l=34.55u b=0        $ 9.0k, PTAT share of iref3
 xrc3   ng    iref3 gnd   rppd w=1u l=23.72u b=0        $ 6.2k, CTAT share of iref3, holds stage 2 flat
 
