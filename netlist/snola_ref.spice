@@ -58,7 +58,8 @@ xre1   eg1   gnd   gnd   rppd w=0.5u l=2.26u b=0       $ 1.3k, keeps na under n1
 xrp2   vcc   ng    gnd   rppd w=1u l=6.89u b=0         $ 1.85k, leaves qg2 its current at slow_cold after rc3 and the tail
 xqd2   ng    ng    cg2   gnd  npn13G2 Nx=8             $ keeps qg2 below 1.45 V VCE, and cg2 over vreg for qk
 xqg2   cg2   n1    gnd   gnd  npn13G2 Nx=1             $ one emitter holds n1 over na, no emitter resistor so ng falls when dead
-xcm    ng    n1    cap_cmim w=34.6u l=34.6u            $ 1.8 pF Miller, 56 deg or more at fast_cold
+xcm    ng    nz    cap_cmim w=28u l=28u                $ 1.2 pF Miller
+xrz    nz    n1    gnd   rppd w=1u l=11.3u b=0         $ 3k, its zero keeps the loop over 80 deg
 
 * start-up
 * The tail is steered by vreg against vx, about 0.2 V over one VBE. While
