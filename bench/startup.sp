@@ -48,16 +48,19 @@ rtk    tk    0     1k
 * x1p, x1n, m2p, m2n - vcc/2   within 50 mV
 * stage 1, each side           0.6 to 1.3 of 2.5 mA x T / 300.15 K
 * stage 2, each side           0.6 to 1.3 of 3.0 mA
-* Gear integration avoids time-step stalls of the self-heating HBTs.
+* Gear integration and a 2 ns largest step avoid time-step stalls of the
+* self-heating HBTs near zero current, which the dead reference reaches.
 .options method=gear
 .control
 set num_threads=1
 save v(vcc) v(tk) v(xdut.xref.vreg) v(xdut.vb2) v(xdut.x1p) v(xdut.x1n)
 + v(xdut.xcore.m2p) v(xdut.xcore.m2n)
++ v(xdut.c1p) v(xdut.c1n) v(xdut.e1p) v(xdut.e1n) v(xdut.o1p) v(xdut.o1n)
++ v(xdut.e3p) v(xdut.e3n) v(xdut.o2p) v(xdut.o2n)
 + l.xdut.xle1p.l1#branch l.xdut.xle1n.l1#branch
 + l.xdut.xle2p.l1#branch l.xdut.xle2n.l1#branch
 let tstop = tramp + 3e-6
-tran 2n $&tstop 0 5n
+tran 2n $&tstop 0 2n
 
 let half = v(vcc)/2
 let i1p = l.xdut.xle1p.l1#branch
@@ -83,6 +86,16 @@ if settle lt 0
   let settle = 0
 end
 
+* largest VCE of Q1 to Q4 over the whole run
+let vce = vecmax(v(xdut.c1p) - v(xdut.e1p))
+let vce = max(vce, vecmax(v(xdut.c1n) - v(xdut.e1n)))
+let vce = max(vce, vecmax(v(xdut.o1p) - v(xdut.x1p)))
+let vce = max(vce, vecmax(v(xdut.o1n) - v(xdut.x1n)))
+let vce = max(vce, vecmax(v(xdut.xcore.m2p) - v(xdut.e3p)))
+let vce = max(vce, vecmax(v(xdut.xcore.m2n) - v(xdut.e3n)))
+let vce = max(vce, vecmax(v(xdut.o2p) - v(xdut.xcore.m2p)))
+let vce = max(vce, vecmax(v(xdut.o2n) - v(xdut.xcore.m2n)))
+
 let last = length(time) - 1
 let i1 = 1e3*(i1p[last] + i1n[last])
 let i2 = 1e3*(i2p[last] + i2n[last])
@@ -93,5 +106,6 @@ echo "istage1_ma = $&i1"
 echo "istage2_ma = $&i2"
 echo "vreg_v = $&vreg"
 echo "vb2_v = $&vb2"
+echo "vce_ramp_max_v = $&vce"
 .endc
 .end
