@@ -48,22 +48,60 @@ xrbb3  iref3 bb3   gnd   rppd w=1u l=1.54u b=0         $ 470R, 1.1 ns with the b
 * ----------------------------------------------------------------------
 * Decoupling
 * ----------------------------------------------------------------------
+* Every plate is a cap_rfcmim, drawn as the MIM PCell with its guard ring,
+* so that its plate and feed inductance is simulated and survives
+* extraction. Each feed is drawn at the kit's widest, w - 1.2 um or 30 um,
+* because the feed inductance falls with its width.
+*
+* Only the common mode sees these nodes, and with 16 to 22 pH in each
+* plain plate its Rollett K fell to -27 at tt. The RF ground of vcc and
+* of the common-base rails is therefore an array of 12 um plates, each
+* 7 pH and series resonant near 120 GHz, so that the node stays under
+* 0.5 Ohm from 100 to 160 GHz. The larger plates sit behind rsil to damp
+* their resonance with the array. The stage-1 and stage-2 load coils still
+* meet at vcc, and 1 pH of unmodelled wiring between the vcc port and its
+* array takes 130 of K_cm at fast_cold, so the array must abut the port.
+
 * common-base rails, one rsil a stage
-* Each rail cap abuts its common-base pair. The bases reach it through
-* 5 um straps, which the top level models between b2p/b2n and cb1 and
-* between b4p/b4n and cb2, because extraction gives no inductance.
+* Each rail abuts its common-base pair. The bases reach it through 5 um
+* straps, which the top level models between b2p/b2n and cb1 and between
+* b4p/b4n and cb2, because extraction gives no inductance.
 xrcb1  vb2   cb1   gnd   rsil w=1u l=1.57u b=0      $ 20R, keeps the two rails from one high-Q loop
-xccb1  cb1   gnd   cap_cmim w=38.24u l=38.24u       $ 2.2 pF, under 0.6R at 140 GHz
+xccb1a cb1   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u     $ 0.22 pF, RF ground of the rail
+xccb1b cb1   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xccb1c cb1   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xccb1d cb1   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xrcb1s cb1   cb1s  gnd   rsil w=4u l=1.57u b=0      $ 5R, near sqrt(L/C) of bulk plate and array
+xccb1  cb1s  gnd   gnd   cap_rfcmim w=38.24u l=38.24u wfeed=30u $ 2.2 pF, bias decoupling
+
 xrcb2  vb2   cb2   gnd   rsil w=1u l=1.57u b=0      $ 20R, own rail for stage 2
-xccb2  cb2   gnd   cap_cmim w=38.24u l=38.24u       $ 2.2 pF
+xccb2a cb2   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xccb2b cb2   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xccb2c cb2   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xccb2d cb2   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xrcb2s cb2   cb2s  gnd   rsil w=4u l=1.57u b=0      $ 5R
+xccb2  cb2s  gnd   gnd   cap_rfcmim w=38.24u l=38.24u wfeed=30u $ 2.2 pF
 
 * mirror outputs
-xcbb1  bb1   gnd   cap_cmim w=25.77u l=25.77u       $ 1.0 pF, AC ground for the cold ends of Lin
-xcbb3  bb3   gnd   cap_cmim w=25.77u l=25.77u       $ 1.0 pF
+* The cold ends of Lin and Lm see these plates in the common mode only.
+* A series rsil turns the shunt coils into lossy branches there and takes
+* about 6 dB off the common-mode gain.
+xrbb1s bb1   bb1s  gnd   rsil w=1u l=13u b=0        $ 100R, common-mode damping of Lin
+xcbb1  bb1s  gnd   gnd   cap_rfcmim w=25.77u l=25.77u wfeed=24.5u $ 1.0 pF, bias filter of bb1
+xrbb3s bb3   bb3s  gnd   rsil w=1u l=13u b=0        $ 100R, common-mode damping of Lm
+xcbb3  bb3s  gnd   gnd   cap_rfcmim w=25.77u l=25.77u wfeed=24.5u $ 1.0 pF
 
 * supply
-xcvrf  vcc   gnd   cap_cmim w=36.46u l=36.46u       $ 2.0 pF, RF return of the load coils
-xrvd   vcc   vd    gnd   rsil w=4u l=3.29u b=0      $ 8R, damps the 1 nH bond, 18R peak at 1.6 GHz
-xcvd   vd    gnd   cap_cmim w=81.60u l=81.60u       $ 10.0 pF, bulk, behind rvd
+xcvrfa vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u     $ 0.22 pF, RF return of the load coils
+xcvrfb vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xcvrfc vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xcvrfd vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xcvrfe vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xcvrff vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xcvrfg vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xcvrfh vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xrvd   vcc   vd    gnd   rsil w=4u l=3.29u b=0      $ 8R, damps the 1 nH bond, 17R peak at 1.6 GHz
+xcvda  vd    gnd   gnd   cap_rfcmim w=57.7u l=57.7u wfeed=30u   $ 5.0 pF, bulk in two legal plates
+xcvdb  vd    gnd   gnd   cap_rfcmim w=57.7u l=57.7u wfeed=30u   $ 5.0 pF
 
 .ends snola_core
