@@ -53,14 +53,17 @@ xrbb3  iref3 bb3   gnd   rppd w=1u l=1.54u b=0         $ 470R, 1.1 ns with the b
 * extraction. Each feed is drawn at the kit's widest, w - 1.2 um or 30 um,
 * because the feed inductance falls with its width.
 *
-* Only the common mode sees these nodes, and with 16 to 22 pH in each
-* plain plate its Rollett K fell to -27 at tt. The RF ground of vcc and
-* of the common-base rails is therefore an array of 12 um plates, each
-* 7 pH and series resonant near 120 GHz, so that the node stays under
-* 0.5 Ohm from 100 to 160 GHz. The larger plates sit behind rsil to damp
-* their resonance with the array. The stage-1 and stage-2 load coils still
-* meet at vcc, and 1 pH of unmodelled wiring between the vcc port and its
-* array takes 130 of K_cm at fast_cold, so the array must abut the port.
+* Only the common mode sees these nodes, and with the plain plates of
+* the first build its Rollett K fell to -27 at tt. The RF ground of vcc
+* and of the common-base rails is therefore an array of 12 um plates, each
+* about 7 pH and series resonant near 120 GHz, so that eight of them hold
+* vcc under 0.5 Ohm from 100 to 160 GHz. The larger plates sit behind
+* rsil to damp their resonance with the array.
+*
+* The stage-1 and stage-2 load coils still meet at vcc, and the common
+* mode tolerates only about 1 pH between the vcc port and its array (K_cm
+* 9.5 at fast_cold with 1 pH, 0.3 with 1.5 pH). The array must therefore
+* be drawn where the four vcc straps land.
 
 * common-base rails, one rsil a stage
 * Each rail abuts its common-base pair. The bases reach it through 5 um
