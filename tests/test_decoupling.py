@@ -51,6 +51,8 @@ def plates(text, cell="snola_core"):
             seen = seen or body
         elif words[0].lower() == ".ends":
             body = False
+        elif body and words[0][0].lower() == "c":
+            found.append((words[0], "capacitor element", words[1:3], {"w": 0.0, "l": 0.0}))
         elif body and any(word.startswith("cap_") for word in words):
             model = next(word for word in words if word.startswith("cap_"))
             ports = {"cap_cmim": 2, "cap_rfcmim": 3}.get(model)
@@ -98,7 +100,9 @@ def test_core_plates_are_rf_and_legal():
     ("xcvda  vd    gnd   gnd   cap_rfcmim w=57.7u l=57.7u",
      "xcvda  vd    gnd   gnd   cap_rfcmim w=81.6u l=81.6u", "xcvda: 81.6 x 81.6 um"),
     ("w=12u l=12u wfeed=10.8u", "w=12u l=12u wfeed=11u", "wfeed outside 1 to 10.8 um"),
-], ids=["ideal_plate", "oversize_plate", "wide_feed"])
+    ("xcvrfh vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u",
+     "cvrfh  vcc   gnd   0.22p", "cvrfh: decoupling plate is capacitor element"),
+], ids=["ideal_plate", "oversize_plate", "wide_feed", "spice_capacitor"])
 def test_fault_is_reported(old, new, fault):
     text = CORE.read_text()
     assert old in text
