@@ -1,6 +1,6 @@
 SNOLA noise bench
 * ======================================================================
-* noise.sp   Output noise and gain, 100 to 200 GHz
+* noise.sp   Output noise, its contributors and gain
 * ======================================================================
 
 .include ../netlist/snola.spice
@@ -44,6 +44,11 @@ echo "istage2_ma = $&istage2"
 noise v(outp,outn) vin lin 101 100e9 200e9
 setplot noise1
 write noise.raw onoise_spectrum
+
+* every device at the carrier, one point a summary
+noise v(outp,outn) vin lin 1 140e9 140e9 1
+setplot noise3
+write noise140.raw all
 
 * gain from the source EMF
 ac lin 101 100e9 200e9
