@@ -27,18 +27,17 @@ xwires inp   inn   b1p   b1n   e1p   e1n   c1p   c1n   x1p   x1n
 * Straps
 * ----------------------------------------------------------------------
 * Each core port that meets a coil has a top-metal strap to it. The
-* emitter straps are held to 10 um because they add to Le, the others
-* are planned at 15 um. The o2 and vcc straps are part of the stage-2
-* tank: 5 um less on each moves it from 152 to about 165 GHz, so they
-* must be drawn to length.
+* stage-1 emitter straps are held to 10 um because they add to Le, the
+* others are planned at 15 um. The o1, o2 and vcc straps are part of the
+* tanks, so they must be drawn to length.
 xsb1p  b1p   b1pc   strap len=15u
 xsl1p  bb1   bb1pc  strap len=15u
 xsb1n  b1n   b1nc   strap len=15u
 xsl1n  bb1   bb1nc  strap len=15u
 
 * The common-base bases reach their rail caps through 5 um straps, drawn
-* to length. Each adds 0.07 dB of gain a um at tt, and K stays above 20
-* up to 20 um.
+* to length. Each um adds about 0.1 dB at slow_hot, and the differential
+* K at fast_cold stays above 30 up to 11 um.
 xsb2p  b2p   cb1    strap len=5u
 xsb2n  b2n   cb1    strap len=5u
 xsb4p  b4p   cb2    strap len=5u
@@ -68,23 +67,28 @@ xsv2n  vcc   v2nc   strap len=15u
 * ----------------------------------------------------------------------
 * Stage 1 coils
 * ----------------------------------------------------------------------
-xlinp  b1pc   bb1pc  gnd   coil l=62p       $ shunt arm of the input match
-xlinn  b1nc   bb1nc  gnd   coil l=62p
-xle1p  e1pc   gnd    gnd   coil l=20p       $ sets Re(Zin) near 50R
+* Every value is set at slow_hot with stage 1 at 5.96 mA, where the gain
+* is least, and checked at the other corners.
+xlinp  b1pc   bb1pc  gnd   coil l=55p       $ shunt arm of the input match
+xlinn  b1nc   bb1nc  gnd   coil l=55p
+xle1p  e1pc   gnd    gnd   coil l=20p       $ least coil, sets Re(Zin) near 50R with the strap
 xle1n  e1nc   gnd    gnd   coil l=20p
-xlxp   c1pc   x1pc   gnd   coil l=72p       $ tunes out the cascode node
-xlxn   c1nc   x1nc   gnd   coil l=72p
-xld1p  o1pc   v1pc   gnd   coil l=53p       $ stage 1 tank, 131 GHz, loaded Q 2.9
-xld1n  o1nc   v1nc   gnd   coil l=53p
+xlxp   c1pc   x1pc   gnd   coil l=48p       $ tunes out the cascode node at slow_hot
+xlxn   c1nc   x1nc   gnd   coil l=48p
+xld1p  o1pc   v1pc   gnd   coil l=35p       $ stage 1 tank
+xld1n  o1nc   v1nc   gnd   coil l=35p
 
 * ----------------------------------------------------------------------
 * Stage 2 coils
 * ----------------------------------------------------------------------
-xlmp   b3pc   bb3pc  gnd   coil l=120p      $ bias feed and interstage shunt
-xlmn   b3nc   bb3nc  gnd   coil l=120p
-xle2p  e3pc   gnd    gnd   coil l=20p       $ smallest coil, sets the stage-2 gain
-xle2n  e3nc   gnd    gnd   coil l=20p
-xld2p  o2pc   v2pc   gnd   coil l=30p       $ stage 2 tank, 152 GHz, loaded Q 2.8
-xld2n  o2nc   v2nc   gnd   coil l=30p
+* The stage-2 emitter has no coil, because 20 pH costs 1.2 dB at slow_hot
+* and the fast_cold gain stays under 26 dB without it. Its ground strap
+* keeps the name xle2p, which the testbenches probe for the stage current.
+xlmp   b3pc   bb3pc  gnd   coil l=53p       $ bias feed and interstage shunt
+xlmn   b3nc   bb3nc  gnd   coil l=53p
+xle2p  e3p    gnd    strap len=10u
+xle2n  e3n    gnd    strap len=10u
+xld2p  o2pc   v2pc   gnd   coil l=37p       $ stage 2 tank and output match
+xld2n  o2nc   v2nc   gnd   coil l=37p
 
 .ends snola

@@ -9,10 +9,10 @@
 * ----------------------------------------------------------------------
 * Stage 1 and stage 2 cascodes
 * ----------------------------------------------------------------------
-xq1p   c1p   b1p   e1p   gnd  npn13G2 Nx=2          $ two emitters at 2.5 mA, less tank load than four
-xq1n   c1n   b1n   e1n   gnd  npn13G2 Nx=2
-xq2p   o1p   b2p   x1p   gnd  npn13G2 Nx=2          $ same device and current as Q1
-xq2n   o1n   b2n   x1n   gnd  npn13G2 Nx=2
+xq1p   c1p   b1p   e1p   gnd  npn13G2 Nx=3          $ three emitters at 2.5 mA, F - 1 0.9 lower than two at slow_hot
+xq1n   c1n   b1n   e1n   gnd  npn13G2 Nx=3
+xq2p   o1p   b2p   x1p   gnd  npn13G2 Nx=3          $ same as Q1, F - 1 0.6 lower than two at slow_hot
+xq2n   o1n   b2n   x1n   gnd  npn13G2 Nx=3
 
 xq3p   m2p   b3p   e3p   gnd  npn13G2 Nx=2          $ two emitters at 3.0 mA, higher fT than four
 xq3n   m2n   b3n   e3n   gnd  npn13G2 Nx=2
@@ -20,12 +20,12 @@ xq4p   o2p   b4p   m2p   gnd  npn13G2 Nx=2          $ same device and current as
 xq4n   o2n   b4n   m2n   gnd  npn13G2 Nx=2
 
 * DC blocks
-xcinp  inp   b1p   cap_cmim w=15.65u l=15.65u       $ 370 fF, series arm of the input match
-xcinn  inn   b1n   cap_cmim w=15.65u l=15.65u       $ 370 fF
-xcmp   o1p   b3p   cap_cmim w=3.41u l=3.41u         $ 18 fF, series arm of the interstage
-xcmn   o1n   b3n   cap_cmim w=3.41u l=3.41u         $ 18 fF
-xcoutp o2p   outp  cap_cmim w=2.78u l=2.78u         $ 12 fF, series arm of the output match, 50R to 180R
-xcoutn o2n   outn  cap_cmim w=2.78u l=2.78u         $ 12 fF
+xcinp  inp   b1p   cap_cmim w=23.04u l=23.04u       $ 800 fF, DC block, -j1.4R at 140 GHz
+xcinn  inn   b1n   cap_cmim w=23.04u l=23.04u       $ 800 fF
+xcmp   o1p   b3p   cap_cmim w=2.66u l=2.66u         $ 11 fF, series arm of the interstage
+xcmn   o1n   b3n   cap_cmim w=2.66u l=2.66u         $ 11 fF
+xcoutp o2p   outp  cap_cmim w=2.53u l=2.53u         $ 10 fF, series arm of the output match
+xcoutn o2n   outn  cap_cmim w=2.53u l=2.53u         $ 10 fF
 
 * ----------------------------------------------------------------------
 * Mirrors
@@ -38,11 +38,11 @@ xcoutn o2n   outn  cap_cmim w=2.78u l=2.78u         $ 12 fF
 * resistance of the two-emitter stage devices, and the fast corners must
 * stay under 1.3 times nominal.
 xqm1   iref1 iref1 em1   gnd  npn13G2 Nx=1
-xrem1  em1   gnd   gnd   rppd w=2u l=4.68u b=0         $ 640R, 5.0 mA in stage 1 at tt
+xrem1  em1   gnd   gnd   rppd w=2u l=3.057u b=0        $ 420R, 5.0 mA in stage 1 at tt
 xrbb1  iref1 bb1   gnd   rppd w=1u l=1.54u b=0         $ 470R, 1.2 ns with the bb1 cap
 
 xqm3   iref3 iref3 em3   gnd  npn13G2 Nx=1
-xrem3  em3   gnd   gnd   rppd w=2u l=4.02u b=0         $ 555R, 5.85 mA in stage 2 at tt
+xrem3  em3   gnd   gnd   rppd w=2u l=3.895u b=0        $ 540R, 6.0 mA in stage 2 at tt
 xrbb3  iref3 bb3   gnd   rppd w=1u l=1.54u b=0         $ 470R, 1.1 ns with the bb3 cap
 
 * ----------------------------------------------------------------------
