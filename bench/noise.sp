@@ -46,6 +46,8 @@ setplot noise1
 write noise.raw onoise_spectrum
 
 * every device at the carrier, one point a summary
+* The second analysis names its plots noise3 and noise4, so the contributions
+* are taken from noise3.
 noise v(outp,outn) vin lin 1 140e9 140e9 1
 setplot noise3
 write noise140.raw all
