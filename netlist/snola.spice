@@ -57,8 +57,6 @@ xsb3p  b3p   b3pc   strap len=15u
 xsl3p  bb3   bb3pc  strap len=15u
 xsb3n  b3n   b3nc   strap len=15u
 xsl3n  bb3   bb3nc  strap len=15u
-xse3p  e3p   e3pc   strap len=10u
-xse3n  e3n   e3nc   strap len=10u
 xso2p  o2p   o2pc   strap len=15u
 xsv2p  vcc   v2pc   strap len=15u
 xso2n  o2n   o2nc   strap len=15u
