@@ -79,7 +79,7 @@ xld1n  o1nc   v1nc   gnd   coil l=35p
 * ----------------------------------------------------------------------
 * Stage 2 coils
 * ----------------------------------------------------------------------
-* The stage-2 emitter has no coil, because 20 pH costs 1.2 dB at slow_hot
+* The stage-2 emitter has no coil, because 20 pH costs 1.8 dB at slow_hot
 * and the fast_cold gain stays under 26 dB without it. Its ground strap
 * keeps the name xle2p, which the testbenches probe for the stage current.
 xlmp   b3pc   bb3pc  gnd   coil l=53p       $ bias feed and interstage shunt
