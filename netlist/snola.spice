@@ -71,7 +71,7 @@ xlinp  b1pc   bb1pc  gnd   coil l=55p       $ shunt arm of the input match
 xlinn  b1nc   bb1nc  gnd   coil l=55p
 xle1p  e1pc   gnd    gnd   coil l=20p       $ least coil, sets Re(Zin) near 50R with the strap
 xle1n  e1nc   gnd    gnd   coil l=20p
-xlxp   c1pc   x1pc   gnd   coil l=48p       $ tunes out the cascode node at slow_hot
+xlxp   c1pc   x1pc   gnd   coil l=48p       $ cascode node, least NF at slow_hot
 xlxn   c1nc   x1nc   gnd   coil l=48p
 xld1p  o1pc   v1pc   gnd   coil l=35p       $ stage 1 tank
 xld1n  o1nc   v1nc   gnd   coil l=35p
