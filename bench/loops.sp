@@ -31,9 +31,9 @@ rln    outn  0     50
 * reactance below 1 GHz, where every loop crosses over, so the bias sees
 * the same load. The emitter ties are 0 V sources that read the stage
 * currents.
-xcore  inp inn bb1 bb1 e1p e1n c1p c1n c1p c1n vcc vcc
-+      bb3 bb3 e3p e3n vcc vcc outp outn cb1 cb1 cb2 cb2 cb1 cb2
-+      bb1 bb3 iref1 iref3 vb2 vcc 0 snola_core
+xcore  inp inn bb1 bb1 e1p e1n c1p c1n c1p c1n v1 v1
++      bb3 bb3 e3p e3n v2 v2 outp outn cb1 cb1 cb2 cb2 cb1 cb2
++      bb1 bb3 iref1 iref3 vb2 v1 v2 vcc 0 snola_core
 ve1p   e1p   0     0
 ve1n   e1n   0     0
 ve3p   e3p   0     0

@@ -16,7 +16,7 @@
 xcore  inp   inn   b1p   b1n   e1p   e1n   c1p   c1n   x1p   x1n
 +      o1p   o1n   b3p   b3n   e3p   e3n   o2p   o2n   outp outn
 +      b2p   b2n   b4p   b4n   cb1   cb2
-+      bb1   bb3   iref1 iref3 vb2   vcc   gnd   snola_core
++      bb1   bb3   iref1 iref3 vb2   v1    v2    vcc   gnd   snola_core
 xref   vcc   gnd   iref1 iref3 snola_ref
 xcbias vcc   gnd   vb2   snola_cbias
 xwires inp   inn   b1p   b1n   e1p   e1n   c1p   c1n   x1p   x1n
@@ -50,17 +50,17 @@ xsx1p  x1p   x1pc   strap len=15u
 xsc1n  c1n   c1nc   strap len=15u
 xsx1n  x1n   x1nc   strap len=15u
 xso1p  o1p   o1pc   strap len=15u
-xsv1p  vcc   v1pc   strap len=15u
+xsv1p  v1    v1pc   strap len=15u
 xso1n  o1n   o1nc   strap len=15u
-xsv1n  vcc   v1nc   strap len=15u
+xsv1n  v1    v1nc   strap len=15u
 xsb3p  b3p   b3pc   strap len=15u
 xsl3p  bb3   bb3pc  strap len=15u
 xsb3n  b3n   b3nc   strap len=15u
 xsl3n  bb3   bb3nc  strap len=15u
 xso2p  o2p   o2pc   strap len=15u
-xsv2p  vcc   v2pc   strap len=15u
+xsv2p  v2    v2pc   strap len=15u
 xso2n  o2n   o2nc   strap len=15u
-xsv2n  vcc   v2nc   strap len=15u
+xsv2n  v2    v2nc   strap len=15u
 
 * ----------------------------------------------------------------------
 * Stage 1 coils

@@ -4,7 +4,7 @@
 
 .subckt snola_core inp inn b1p b1n e1p e1n c1p c1n x1p x1n o1p o1n
 + b3p b3n e3p e3n o2p o2n outp outn b2p b2n b4p b4n cb1 cb2
-+ bb1 bb3 iref1 iref3 vb2 vcc gnd
++ bb1 bb3 iref1 iref3 vb2 v1 v2 vcc gnd
 
 * ----------------------------------------------------------------------
 * Stage 1 and stage 2 cascodes
@@ -67,16 +67,16 @@ xrbb3  iref3 bb3   gnd   rppd w=1u l=1.54u b=0         $ 470R, 1.1 ns with the b
 * because the feed inductance falls with its width.
 *
 * Only the common mode sees these nodes, and with the plain plates of
-* the first build its Rollett K fell to -27 at tt. The RF ground of vcc
-* and of the common-base rails is therefore an array of 12 um plates, each
-* about 7 pH and series resonant near 120 GHz, so that eight of them hold
-* vcc under 0.5 Ohm from 100 to 160 GHz. The larger plates sit behind
-* rsil to damp their resonance with the array.
+* the first build its Rollett K fell to -27 at tt. The RF ground of each
+* supply and common-base rail is therefore an array of 12 um plates, each
+* about 7 pH and series resonant near 120 GHz. The larger plates sit
+* behind rsil to damp their resonance with the array.
 *
-* The stage-1 and stage-2 load coils still meet at vcc, and the common
-* mode tolerates only about 1 pH between the vcc port and its array (K_cm
-* 9.5 at fast_cold with 1 pH, 0.3 with 1.5 pH). The array must therefore
-* be drawn where the four vcc straps land.
+* The load coils of stage 1 and stage 2 return to their own rails v1 and
+* v2, each with its own array and a 3 Ohm rsil to vcc. With one shared
+* vcc node the common mode tolerated only about 1 pH between the vcc port
+* and its array (K_cm 0.3 at fast_cold with 1.5 pH), and the split rails
+* tolerate 5 pH in front of every array.
 
 * common-base rails, one rsil a stage
 * Each rail abuts its common-base pair. The bases reach it through 5 um
@@ -108,14 +108,22 @@ xrbb3s bb3   bb3s  gnd   rsil w=1u l=13u b=0                        $ 100R, comm
 xcbb3  bb3s  gnd   gnd   cap_rfcmim w=25.77u l=25.77u wfeed=24.5u   $ 1.0 pF
 
 * supply
-xcvrfa vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u         $ 0.22 pF, RF return of the load coils
+xrv1   vcc   v1    gnd   rsil w=8u l=2.14u b=0                      $ 3R, stage-1 load return, 15 mV at 5 mA
+xcv1a  v1    gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u         $ 0.22 pF, RF return of Ld1
+xcv1b  v1    gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xcv1c  v1    gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xcv1d  v1    gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+
+xrv2   vcc   v2    gnd   rsil w=8u l=2.14u b=0                      $ 3R, stage-2 load return, 18 mV at 6 mA
+xcv2a  v2    gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u         $ 0.22 pF, RF return of Ld2
+xcv2b  v2    gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xcv2c  v2    gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xcv2d  v2    gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+
+xcvrfa vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u         $ 0.22 pF, RF ground of the core supply
 xcvrfb vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
 xcvrfc vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
 xcvrfd vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
-xcvrfe vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
-xcvrff vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
-xcvrfg vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
-xcvrfh vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
 xrvd   vcc   vd    gnd   rsil w=4u l=3.29u b=0                      $ 8R, damps the 1 nH bond, 17R peak at 1.6 GHz
 xcvda  vd    gnd   gnd   cap_rfcmim w=57.7u l=57.7u wfeed=30u       $ 5.0 pF, bulk in two legal plates
 xcvdb  vd    gnd   gnd   cap_rfcmim w=57.7u l=57.7u wfeed=30u       $ 5.0 pF
