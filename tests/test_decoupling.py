@@ -90,7 +90,7 @@ def test_core_plates_are_rf_and_legal():
     text = CORE.read_text()
     decoupling = [plate for plate in plates(text) if "gnd" in plate[2][:2]]
     assert len(decoupling) >= 6
-    assert {"cb1", "cb2", "vcc", "vd"} <= {plate[2][0] for plate in decoupling}
+    assert {"cb1", "cb2", "v1", "v2", "vcc", "vd"} <= {plate[2][0] for plate in decoupling}
     assert plate_faults(text) == []
 
 
@@ -100,8 +100,8 @@ def test_core_plates_are_rf_and_legal():
     ("xcvda  vd    gnd   gnd   cap_rfcmim w=57.7u l=57.7u",
      "xcvda  vd    gnd   gnd   cap_rfcmim w=81.6u l=81.6u", "xcvda: 81.6 x 81.6 um"),
     ("w=12u l=12u wfeed=10.8u", "w=12u l=12u wfeed=11u", "wfeed outside 1 to 10.8 um"),
-    ("xcvrfh vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u",
-     "cvrfh  vcc   gnd   0.22p", "cvrfh: decoupling plate is capacitor element"),
+    ("xcvrfd vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u",
+     "cvrfd  vcc   gnd   0.22p", "cvrfd: decoupling plate is capacitor element"),
 ], ids=["ideal_plate", "oversize_plate", "wide_feed", "spice_capacitor"])
 def test_fault_is_reported(old, new, fault):
     text = CORE.read_text()
