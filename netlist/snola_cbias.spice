@@ -18,7 +18,7 @@
 .subckt snola_cbias_sense vcc gnd vb2 tb md
 
 * vcc/2
-xrh1   vcc   vh    gnd   rppd w=0.5u l=358.3u b=0      $ 182k, vh 45 mV over vcc/2, centres the cascode nodes over the corners
+xrh1   vcc   vh    gnd   rppd w=0.5u l=362.1u b=0      $ 184k, vh 38 mV over vcc/2, centres the cascode nodes over the corners
 xrh2   vh    gnd   gnd   rppd w=0.5u l=385u b=0        $ 200k
 
 * replica VBE
