@@ -35,7 +35,7 @@ rln    outn  0     50
 * Run 0 at -40 dBm is the small-signal reference gain and lasts 4 ns, the
 * drift window of the reduction and one more nanosecond. The compressed
 * runs then walk a 4 dB grid from -34 to -2 dBm, starting at the grid
-* point under 2 dBm less the reference gain. The walk goes up until one
+* point nearest to 2 dBm less the reference gain. The walk goes up until one
 * run is compressed by more than 1.05 dB, then down from its lowest point
 * until one is compressed by less than 0.95 dB, so the 1 dB point always
 * lies between two neighbouring runs, whichever way the reduction's fit
@@ -102,7 +102,7 @@ while $kidx lt 8
   * next grid point
   if $kidx eq 0
     set reference = $gain
-    let next = -2 - 4*ceil(($gain - 4)/4)
+    let next = -2 - 4*floor(($gain - 4)/4 + 0.5)
     if next lt $lowest
       let next = $lowest
     end

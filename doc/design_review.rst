@@ -121,3 +121,161 @@ fix now in the design and the bench or test that covers it.
        reference gain from that run.
      - tests/test_p1db.py finds the known 1 dB point of a tanh compressor
        within 0.1 dB.
+
+2 Review of the first build
+===========================
+
+The first build was read as a design is read at review, with short
+simulations on copies of the tree. Its three faults were hidden by a green
+CI run. The table gives each with its fix and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Every decoupling capacitor was a cap_cmim, which has no plate or
+       feed inductance. With the kit's cap_rfcmim of the same plates the
+       common-mode K fell to -27 at tt and -8.2 at fast_cold, with
+       abs(delta) 1.53 at slow_hot.
+     - high
+     - Every decoupling plate is a cap_rfcmim. The supply and common-base
+       rails are arrays of 12 um plates, series resonant near 120 GHz,
+       the bulk plates sit behind rsil, the cold ends of Lin and Lm reach
+       their plates through 100 Ohm, and the load coils of each stage
+       return to their own rail (v1, v2) through 3 Ohm.
+     - sp at every corner (k_cm, delta_cm), tests/test_decoupling.py,
+       which tells an RF plate from an ideal one.
+   * - B2
+     - One one-emitter mirror device set both sides of each stage, and
+       the reference pair passed its error to vreg. Over 30 samples at tt
+       stage 1 had a sigma of 16.2 %, and S21 at 140 GHz fell to 13.8 dB.
+     - medium
+     - The reference pair is 8 and 16 instances, each mirror four
+       instances, and the mirror emitter drop was reduced.
+     - The project row s21_140_mc (30 samples at tt, 3 sigma low) and the
+       stretch rows istage1_spread and istage2_spread.
+   * - B3
+     - The start-up tail qt saturated in normal operation (VCB -0.42 V at
+       slow_cold and fast_cold), Q1 reached 1.48 V VCE during the 100 ns
+       ramp, and the 10 pF bulk plate was 6659 um^2 against the kit's
+       5625 um^2.
+     - medium
+     - The start-up tail is an rppd and qs pulls a tap of the first
+       inversion load, so every bias device keeps VCB of at least 0 V at
+       every corner. The bulk plate is two 57.7 um plates. The ramp VCE is
+       printed and its overshoot recorded in the failure notes.
+     - power at every corner (make corners), startup at every corner
+       printing vce_ramp_max_v, tests/test_decoupling.py for the plate
+       size.
+
+3 Review of the revised plan
+============================
+
+The plan was revised after the first build and read again by hand
+calculation. The table gives the findings and where the design now
+stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With stage 2 on PTAT bias and the 28 dB that a slow_hot design
+       gives at fast_cold, IP1dB at fast_cold falls to -25 to -27 dBm.
+     - high
+     - Stage 2 is flat in temperature (5.37 to 6.34 mA over the corners
+       at 2.375 and 2.625 V, 7.55 mA at fast_cold), stage 1 rises faster
+       than absolute temperature, and the fast_cold gain stays at 23.8 dB.
+       OP1dB stays short of +3 dBm at the cold corners, and IP1dB meets
+       -24 dBm at every corner.
+     - p1db at every corner printing ip1db_dbm, op1db_dbm and the stage-2
+       current.
+   * - F2
+     - Schematic targets of 15.5 and 12.5 dB at slow_hot leave nothing
+       for extraction.
+     - high
+     - Schematic targets of 16.5 and 13.5 dB. They are not met: slow_hot
+       gives 11.5 and 7.9 dB (signoff/pending).
+     - sp at slow_hot.
+   * - F3
+     - The common-base base strap lies inside the core, where extraction
+       gives no inductance and drawing it merges nets.
+     - medium-high
+     - The bases stay core ports (b2p, b2n, b4p, b4n, cb1, cb2) with 5 um
+       straps in the top level, to be drawn outside the core cell. Up to
+       11 um the differential K at fast_cold stays above 30.
+     - sp and K at fast_cold with the strap models.
+   * - F4
+     - The kit's 10 % emitter-area sigma per instance leaves 6.5 to 9.3 %
+       of current sigma in a two-emitter stage device whatever the bias.
+     - medium
+     - No current sigma target. The shared errors were cut, and the gate
+       is S21 at tt at its 3 sigma low.
+     - s21_140_mc.
+   * - F5
+     - Without its common-base share NF is still 7.9 dB at slow_hot.
+     - medium
+     - Three-emitter stage-1 devices and Lx at the NF minimum. NF is
+       8.98 dB at slow_hot, with Q1 and Q2 alone giving 4.8 of F - 1
+       (signoff/pending).
+     - noise at every corner printing excess_input, excess_q1, excess_q2,
+       excess_cascode, excess_stage2 and excess_bias.
+
+4 Findings of the corner work
+=============================
+
+The corner work raised the findings below, each shown by a run on a copy
+of the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With one vcc node for both load coils, 1.5 pH between the vcc
+       port and its plates gave a common-mode K of 0.29 at fast_cold.
+     - high
+     - The load coils of stage 1 and stage 2 return to their own rails v1
+       and v2, each with four 12 um plates and 3 Ohm to vcc, which
+       tolerates 5 pH in front of every array.
+     - sp at every corner. The drawn core must keep v1 and v2 apart.
+   * - C2
+     - With Q = 12 coils the two cells at slow_hot, 22.5 dB of MAG,
+       deliver at most 11.75 dB at 140 GHz. Lossless coils would give
+       15.8 dB, and the band keeps each cascode load at 200 to 300 Ohm.
+     - high
+     - None within the plan. s21_140, s21_band and gain stay open at
+       slow_hot.
+     - sp and func at slow_hot.
+   * - C3
+     - Q1 reaches 1.57 V VCE for under 50 ns after the 100 ns ramp at
+       fast_hot, because the common-base rail rises before the stage
+       current.
+     - low
+     - Recorded as safe: Q1 then carries 3 to 5 uA with its base held by
+       the mirror and VCB near 1.0 V, far from BVCBO.
+     - startup at every corner printing vce_ramp_max_v.
+   * - C4
+     - Three-emitter stage-1 devices sit about 30 mV higher than the
+       two-emitter stage-2 devices on the same common-base rail, and x1
+       reached 51 mV over vcc/2 at fast_cold against the 50 mV band.
+     - medium
+     - vh was lowered 5 mV to centre both cascode nodes. The corners now
+       span -43 to +45 mV.
+     - startup bands at every corner.
