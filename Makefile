@@ -6,9 +6,11 @@ PYTHON  ?= python3
 VENV    := .venv
 BENCHES := sp noise p1db power startup func imb loops
 CORNERS_ALL := tt slow_hot slow_cold fast_cold fast_hot
+CROSSED     := slow_cold_high fast_hot_low hbt_slow_passive_fast hbt_fast_passive_slow
+CROSSED_BENCHES := sp noise power startup loops
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup sim corners test check plots lock clean
+.PHONY: setup sim corners crossed test check plots lock clean
 
 # ----------------------------------------------------------------------
 # Environment
@@ -40,6 +42,17 @@ corners: setup
 	  cp build/signoff/snola.sim.power/spec/power/$$corner/run.log build/corners/$$corner/power.log; \
 	done
 	$(VENV)/bin/python doc/results_table.py bias build/corners
+
+# ----------------------------------------------------------------------
+# Short benches at the crossed corners, outside CI
+# ----------------------------------------------------------------------
+# Every bench runs even after a missed row, and the target fails at the end.
+crossed: setup
+	@status=0; for corner in $(CROSSED); do \
+	  for bench in $(CROSSED_BENCHES); do \
+	    signoff sim signoff/crossed/snola_crossed.toml $$bench --corner $$corner || status=1; \
+	  done; \
+	done; exit $$status
 
 # ----------------------------------------------------------------------
 # Tests, then sign-off of every configuration
