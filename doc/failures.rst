@@ -205,3 +205,180 @@ enough to shift the 1 dB point across a grid point. The walk needs three
 runs where the first compressed run lands clear of 1 dB and four where it
 lands within 0.05 dB of it, as at tt, where the extra run at -10 dBm costs
 most of the 233 s.
+
+1.22 Decoupling plates without their inductance
+-----------------------------------------------
+
+Every decoupling plate was a cap_cmim, 55 mOhm and no inductance, which no
+drawn plate is, and the fix of 1.9 held only for such an ideal plate. With
+the kit's cap_rfcmim of the same plates the common-mode K fell to -27 at
+tt and -8.2 at fast_cold, with abs(delta) 1.53 at slow_hot. Series rsil of
+30 Ohm at the common-base plates and 50 Ohm at bb1 and bb3 raised it only
+to -4 at tt, and once the rails were low in inductance a series resistor
+in the common-base rail lowered K (81 to 22 at fast_cold with 10 Ohm).
+The supply and common-base rails are now arrays of 12 um cap_rfcmim plates
+with 10.8 um feeds, each series resonant near 120 GHz, the 2.2 pF plates
+sit behind 5 Ohm, and the cold ends of Lin and Lm reach their 1 pF plates
+through 100 Ohm, which takes about 6 dB off the common-mode gain. The
+differential figures did not move.
+
+1.23 Bulk plate above the largest MIM
+-------------------------------------
+
+The 10 pF vd plate was 81.6 um square, 6659 um^2 against the kit's
+5625 um^2, and outside the cap_rfcmim model's range. It is now two 57.7 um
+plates behind the same 8 Ohm.
+
+1.24 Shared return of the load coils
+------------------------------------
+
+Both load coils returned to the one vcc node, and the loop from the
+stage-2 output through vcc, Ld1, Cm and back through stage 2 closed in the
+common mode. Between the vcc port and its plates 1.5 pH gave K_cm 0.29 at
+fast_cold and 2 pH gave -4.5, and 1 pH is under 2 um of strap. The load
+coils now return to their own rails v1 and v2, each with four 12 um plates
+and 3 Ohm of rsil to vcc, which drop 15 and 18 mV. The split rails keep
+K_cm at 28 or more at fast_cold with 5 pH in front of every plate group.
+
+1.25 Reference pair error
+-------------------------
+
+One qa and one qb instance set vreg with a 10 % emitter-area draw each,
+multiplied by 1 + Ra/R1 (about 9), so vreg had a sigma of 40 mV and the
+reference alone gave stage 1 a current sigma of 16.4 %. The pair is now
+8 one-emitter and 16 ten-emitter instances at 1:20, and its share is 3.9 %.
+12 and 24 instances left the operating point without convergence at
+slow_hot.
+
+1.26 Start-up tail in saturation
+--------------------------------
+
+The tail qt sat one VBE under vreg, below its own base, with VCB of
+-0.21 V at tt and -0.42 V at the cold corners. The tail is now an rppd,
+steered by vreg against vx, qs pulls n1t, the tap of the split first
+inversion load, and qk returns the tail to cg2. A first version with a
+220k lower load held the reference in a partial state with vreg near
+0.6 V for 0.33 us, and qk taken from ng reached 1.64 V VCE at slow_cold.
+The lower load is now 30k and qd2 has eight emitters. Every bias device
+that is not a diode keeps VCB of at least 5 mV at every corner.
+
+1.27 Bias devices at the edge of saturation
+-------------------------------------------
+
+qg1 had VCB of -15 mV at slow_cold, because n1 sat one VBE of qg2 under na.
+qg2 now has one emitter and re1 is 1.3k. The 40:1 error pair of
+snola_cbias had its collectors at md, two VBE, 35 mV under vh at 2.625 V
+and 85 C. They now sit at mdt, 8k over md, because a 10k step cost the g
+loop 28 degrees at fast_cold.
+
+1.28 Stage-2 current low at slow_hot
+------------------------------------
+
+The wcs HBT card (emitter resistance x1.27, Is x0.74, ibei x1.33) took
+stage 2 to 21 % under its tt value at slow_hot while the fast corners stood
+at +31 %. Each mirror is now four instances whose bases take their current
+through a base rppd (120k and 150k), which lifts the mirror input where
+beta is low. Through those rppd the mirror looked inductive from bb1 and
+bb3 and the common-mode K fell to 21 at slow_cold, so a 0.5 pF plate
+bridges each, and the mirror is a plain diode above 3 MHz. A larger CTAT
+share of iref3 from ng then starved the reference at slow_cold (vreg
+1.08 V, stage 1 at 2.0 mA), and rp2 went from 2.36k to 1.85k.
+
+1.29 Reference loop margin
+--------------------------
+
+The split first-inversion load and a first inversion at 7 uA left 45.0
+degrees at fast_cold. A 3k rppd in series with the 1.2 pF Miller plate
+adds a zero, and the reference loop keeps 78 degrees or more at every
+corner.
+
+1.30 Time-step stalls in the ramp testbenches
+---------------------------------------------
+
+At fast_hot, with Q1 near zero current early in the 100 ns ramp, the power
+testbench stopped with "timestep too small", and so did the startup
+testbench under the planted fault. Both limit the step to 2 ns. After the
+reference was rebuilt the power testbench still read devices that no
+longer existed and printed bias_ma with no value, and it now reads the
+new ones.
+
+1.31 Gain short at slow_hot after the retune
+--------------------------------------------
+
+With the loaded-Q window withdrawn, the RF path was searched again at
+slow_hot (Nelder-Mead over the coil and block values) with the stage
+currents forced in a what-if copy to the new bias, stage 1 PTAT at 5.96 mA
+and stage 2 at 6.0 mA. Three attempts were recorded. The table gives S21
+at 140 GHz in dB at tt, slow_hot, slow_cold, fast_cold and fast_hot, with
+the forced bias.
+
+===========================================  =====  ========  =========  =========  ========
+Attempt                                      tt     slow_hot  slow_cold  fast_cold  fast_hot
+===========================================  =====  ========  =========  =========  ========
+Handed-over design                           15.33  9.02      13.05      20.98      17.70
+1 values on two-emitter devices              16.91  11.08     15.06      20.45      18.13
+2 one-emitter common-base devices            14.58  8.56      12.46      18.77      16.23
+3 three-emitter stage 1, no stage-2 coil     18.38  11.75     16.11      23.13      20.20
+===========================================  =====  ========  =========  =========  ========
+
+The third was kept. The least S21 from 125 to 155 GHz of attempt 1 fell to
+7.45 to 12.58 dB, so it was not kept. Of the 22.5 dB of MAG that the two
+cells offer at slow_hot, the Q-12 coils take 4.05 dB (Ld1 1.25 dB and Ld2
+1.74 dB), and with every coil lossless the same networks give 15.8 dB,
+because the band keeps each cascode load at 200 to 300 Ohm against a
+conjugate load of kilo-ohms. Coil and block values alone reach at most
+12.85 dB with every other target dropped. The gain spread from slow_hot to
+fast_cold is 11.4 dB, so 16.5 dB at slow_hot would put fast_cold near
+28 dB. The slow_hot rows stay open in signoff/pending.
+
+1.32 Noise figure at slow_hot
+-----------------------------
+
+The noise testbench gives each contributor's part of F - 1 at 140 GHz. At
+slow_hot Q1 gives 2.43 and Q2 2.39, and with the 1.73 of stage 2 they
+exceed the 5.31 that 8 dB allows. Three-emitter stage-1 devices took 1.5
+off the two, and Lx at 48 pH is within 0.02 dB of the NF minimum, where a
+larger Lx takes noise off Q2 but costs stage-1 gain, so stage 2 adds more.
+A search over Lin, Le1, Cin and Lx moved NF by under 0.1 dB. NF stays open
+at slow_hot.
+
+1.33 Output compression at the cold corners
+-------------------------------------------
+
+Stage 2 compresses first, its mean current rising from 3.0 to 3.45 mA a
+side at -22 dBm at fast_cold, and about a third of its output current goes
+into the loss of the Q-12 output tank. A higher load line, more stage-1
+degeneration and a stage-2 emitter coil each moved OP1dB by under 0.6 dB,
+so OP1dB stays near 0 to +1.4 dBm against the +3 dBm that the budget
+planned. IP1dB meets -24 dBm at every corner.
+
+1.34 Stage-2 emitter coil removed
+---------------------------------
+
+Without the 20 pH stage-2 emitter coil S21 at slow_hot gains 1.8 dB, and
+fast_cold stays under 26 dB. The emitter reaches ground through its
+10 um strap, which keeps the instance names xle2p and xle2n, because every
+testbench takes the stage-2 current from l.xdut.xle2p.l1. Without the
+coil's series resistance stage 2 rose from 5.84 to 6.16 mA at tt, and the
+mirror was re-centred.
+
+1.35 Cascode node over its band at fast_cold
+--------------------------------------------
+
+The three-emitter stage-1 devices need about 30 mV less VBE than the
+two-emitter stage-2 devices on the same common-base rail. With vh set for
+the two-emitter stage, x1 sat 51 mV over vcc/2 at fast_cold, and the
+startup testbench printed 3 us there. vh was lowered 5 mV, and x1 and m2
+now span -43 to +45 mV over the corners.
+
+1.36 p1db walk steered by a coarse estimate
+-------------------------------------------
+
+The first power walk of the p1db testbench read the compression from a
+DFT of linearised samples, which read 0.08 dB apart from the reduction's
+spline fit. At tt it called -14 dBm uncompressed where the fit reads
+1.05 dB, and a run cut there would have left the reduction to interpolate
+from -40 to -14 dBm. The walk now integrates the raw samples by the
+trapezoidal rule (within 0.02 dB of the fit) and needs a run under 0.95 dB
+and one over 1.05 dB, so the reduction finds the 1 dB point between
+neighbouring grid points.
