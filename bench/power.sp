@@ -47,6 +47,7 @@ echo "op_istage2_ma = $&opi2"
 echo "op_vreg_v = $&opvreg"
 
 save vsup#branch v(vcc) v(xdut.vb2) v(xdut.iref1) v(xdut.iref3)
++ v(xdut.xcore.m2p) v(xdut.xcore.m2n)
 + v(xdut.xref.vreg) v(xdut.xcbias.xsink.s) v(xdut.x1p) v(xdut.x1n)
 + l.xdut.xle1p.l1#branch l.xdut.xle1n.l1#branch
 + l.xdut.xle2p.l1#branch l.xdut.xle2n.l1#branch
@@ -104,6 +105,7 @@ let vcebot = vs[last]
 let ibtop = 1e6*qtb[last]
 let ibbot = 1e6*(qb1[last] + qb2[last])
 let x1 = 1e3*((v(xdut.x1p)[last] + v(xdut.x1n)[last])/2 - v(vcc)[last]/2)
+let m2 = 1e3*((v(xdut.xcore.m2p)[last] + v(xdut.xcore.m2n)[last])/2 - v(vcc)[last]/2)
 let ibias = 1e-3*(iref + icbias)
 
 echo "bias_ma = $&ibias"
@@ -119,6 +121,7 @@ echo "startup_ua = $&istart"
 echo "startup_tail_ua = $&itail"
 echo "vb2_v = $&vb2"
 echo "x1_offset_mv = $&x1"
+echo "m2_offset_mv = $&m2"
 echo "cbias_ua = $&icbias"
 echo "pullup_ua = $&ipullup"
 echo "sink_ua = $&isink"

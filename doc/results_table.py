@@ -34,6 +34,7 @@ BIAS_ROWS = [
     ("iref1_ua", "iref1", "uA"),
     ("iref3_ua", "iref3", "uA"),
     ("x1_offset_mv", "Cascode node x1 less vcc/2", "mV"),
+    ("m2_offset_mv", "Cascode node m2 less vcc/2", "mV"),
     ("sink_ua", "vb2 sink current", "uA"),
     ("vce_sink_top_v", "Upper sink device VCE", "V"),
     ("pdc_mw", "DC power", "mW"),
