@@ -40,8 +40,11 @@ rln    outn  0     50
 * until one is compressed by less than 0.95 dB, so the 1 dB point always
 * lies between two neighbouring runs, whichever way the reduction's fit
 * reads a run near 1 dB. Each lasts
-* 9 ns, five times the slowest bias time constant of 1.7 ns, so that the
-* bias has moved to its compressed value before the last 20 cycles.
+* 9 ns, five times the bias time constant of 1.7 ns at bb1 and bb3, so
+* that the bias has moved to its compressed value before the last 20
+* cycles. The base rppd of the mirrors adds a slower tail: at fast_cold a
+* 40 ns run reads the -18 dBm gain 0.022 dB above a 9 ns run, which puts
+* ip1db about 0.1 dB low, on the safe side.
 * Against 12 ns runs over the whole grid the bracket moves ip1db by
 * 0.03 dB at fast_cold. The 0.4 ps step reads the -40 dBm gain 0.07 dB
 * below a 0.2 ps step, and the same offset stands in every run. The

@@ -1,6 +1,6 @@
 # SNOLA
 
-SNOLA is a 140 GHz differential low-noise amplifier, sold as hard IP in IHP SG13G2 for D-band backhaul and radar receivers. It takes a 100 Ω differential source, drives a 100 Ω differential load and runs from 2.5 V ± 5 % over −40 to 85 °C. Two cascode stages carry the signal. The first stage resonates its cascode node with a series coil Lx between the common-emitter collector and the common-base emitter, so the common-base device adds less noise and steals less gain. A self-biased ΔVBE reference, rppd-fed mirrors and a sinking common-base rail set every current. Every device is npn13G2, rppd, rsil or cap_cmim. Coils and lines are lumped models with a Q of 12 at 140 GHz and sit outside the core.
+SNOLA is a 140 GHz differential low-noise amplifier, sold as hard IP in IHP SG13G2 for D-band backhaul and radar receivers. It takes a 100 Ω differential source, drives a 100 Ω differential load and runs from 2.5 V ± 5 % over −40 to 85 °C. Two cascode stages carry the signal. The first stage resonates its cascode node with a series coil Lx between the common-emitter collector and the common-base emitter, so the common-base device adds less noise and steals less gain. A self-biased ΔVBE reference, rppd-fed mirrors and a sinking common-base rail set every current. Every device is npn13G2, rppd, rsil or the kit's MIM capacitor, which is simulated as its RF model cap_rfcmim wherever it decouples a rail. Coils and lines are lumped models with a Q of 12 at 140 GHz and sit outside the core.
 
 ## 1 Block diagram
 
@@ -9,7 +9,7 @@ The signal path runs left to right and the bias blocks sit below it.
 ```
           +------------------------------- snola -----------------------------------+
  inp -----| Cin  Lin    Q1 CE -- Lx -- Q2 CB    Cm  Lm    Q3 CE -- Q4 CB    Cout    |---- outp
- inn -----| input match Le1    stage 1   Ld1    interstage Le2  stage 2 Ld2  output |---- outn
+ inn -----| input match Le1    stage 1   Ld1    interstage      stage 2 Ld2  output |---- outn
           |     ^ bb1 (rppd feed)   ^ vb2           ^ bb3 (rppd feed)   ^ vb2        |
           |  mirror Qm1          snola_cbias     mirror Qm3                          |
           |     ^ iref1 (PTAT)                      ^ iref3 (flat in temperature)    |
@@ -32,6 +32,7 @@ Each block is one hand-written SPICE subcircuit, listed in the table below.
 | bench/*.sp | Testbenches: sp, noise, p1db, power, startup, func, imb, loops |
 | meas/ | Reduction of raw files to figures (scikit-rf, spicelib) |
 | signoff/snola.toml | Sign-off configuration, with the frozen limits in snola.limits.toml |
+| signoff/crossed/snola_crossed.toml | Crossed corners for `make crossed`, outside CI |
 
 ## 3 Results
 
@@ -66,7 +67,7 @@ make sim     # every testbench at the typical corner, with its figures
 make check   # the tests of the reduction code, then signoff run on every configuration
 ```
 
-`make setup` builds the Python environment from requirements.txt, and both commands call it. `make corners` runs the power testbench at every corner for the datasheet's bias table, and `make plots` draws the curves at tt. `make lock` copies the frozen limits from the project's shared folder and is for developers only.
+`make setup` builds the Python environment from requirements.txt, and both commands call it. `make corners` runs the power testbench at every corner for the datasheet's bias table, `make crossed` runs the short testbenches at four crossed corners (slow and cold at the high supply, fast and hot at the low supply, and the HBT corners against the opposite passive corners), and `make plots` draws the curves at tt. `make lock` copies the frozen limits from the project's shared folder and is for developers only.
 
 ## 5 Tools
 
