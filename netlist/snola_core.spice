@@ -40,23 +40,23 @@ xcoutn o2n   outn  cap_cmim w=2.53u l=2.53u         $ 10 fF
 * devices. The stage base currents flow through rbb and not rbm. The
 * capacitor across rbm keeps the mirror from looking inductive to the
 * common mode through bb1 and bb3.
-xqm1a  iref1 mb1   em1   gnd  npn13G2 Nx=1
+xqm1a  iref1 mb1   em1   gnd  npn13G2 Nx=1          $ one of four, each with its own area draw
 xqm1b  iref1 mb1   em1   gnd  npn13G2 Nx=1
 xqm1c  iref1 mb1   em1   gnd  npn13G2 Nx=1
 xqm1d  iref1 mb1   em1   gnd  npn13G2 Nx=1
 xrbm1  iref1 mb1   gnd   rppd w=0.5u l=233.3u b=0      $ 120k, 0.2 uA base current at tt
 xcbm1  iref1 mb1   cap_cmim w=18.2u l=18.2u          $ 0.5 pF, a plain diode above 3 MHz
 xrem1  em1   gnd   gnd   rppd w=2u l=4.29u b=0         $ 590R, 5.0 mA in stage 1 at tt
-xrbb1  iref1 bb1   gnd   rppd w=1u l=1.54u b=0         $ 470R, 1.2 ns with the bb1 cap
+xrbb1  iref1 bb1   gnd   rppd w=1u l=1.54u b=0         $ 470R, under 5 mV of base-current drop
 
-xqm3a  iref3 mb3   em3   gnd  npn13G2 Nx=1
+xqm3a  iref3 mb3   em3   gnd  npn13G2 Nx=1          $ one of four
 xqm3b  iref3 mb3   em3   gnd  npn13G2 Nx=1
 xqm3c  iref3 mb3   em3   gnd  npn13G2 Nx=1
 xqm3d  iref3 mb3   em3   gnd  npn13G2 Nx=1
 xrbm3  iref3 mb3   gnd   rppd w=0.5u l=291.6u b=0      $ 150k, holds stage 2 within 5 % at slow_hot
 xcbm3  iref3 mb3   cap_cmim w=18.2u l=18.2u          $ 0.5 pF
 xrem3  em3   gnd   gnd   rppd w=2u l=3.88u b=0         $ 535R, 6.0 mA in stage 2 at tt
-xrbb3  iref3 bb3   gnd   rppd w=1u l=1.54u b=0         $ 470R, 1.1 ns with the bb3 cap
+xrbb3  iref3 bb3   gnd   rppd w=1u l=1.54u b=0         $ 470R
 
 * ----------------------------------------------------------------------
 * Decoupling
