@@ -194,11 +194,12 @@ stands.
      - With stage 2 on PTAT bias and the 28 dB that a slow_hot design
        gives at fast_cold, IP1dB at fast_cold falls to -25 to -27 dBm.
      - high
-     - Stage 2 is flat in temperature (5.37 to 6.34 mA over the corners
-       at 2.375 and 2.625 V, 7.55 mA at fast_cold), stage 1 rises faster
-       than absolute temperature, and the fast_cold gain stays at 23.8 dB.
-       OP1dB stays short of +3 dBm at the cold corners, and IP1dB meets
-       -24 dBm at every corner.
+     - Stage 1 rises faster than absolute temperature and stage 2 rises
+       at cold (5.97 mA at tt, 5.70 and 5.38 mA at slow_hot and slow_cold,
+       7.57 and 6.34 mA at fast_cold and fast_hot). The fast_cold gain is
+       23.8 dB and IP1dB -21.5 dBm there. OP1dB is +0.4 to +1.9 dBm at tt
+       and the fast corners and -1.4 dBm at the slow corners, short of the
+       +3 dBm of the budget, and IP1dB meets -24 dBm at every corner.
      - p1db at every corner printing ip1db_dbm, op1db_dbm and the stage-2
        current.
    * - F2

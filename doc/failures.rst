@@ -199,6 +199,11 @@ walk, 9 ns, 0.4 ps (kept)              -14.259     -18.724     233 s, 105 s
 =====================================  ==========  ==========  ==============
 
 The kept settings move ip1db by 0.022 dB at tt and 0.031 dB at fast_cold.
+With the base rppd of the mirrors (1.28) the bias gains a slower tail: at
+fast_cold a 40 ns run reads the -18 dBm gain 0.022 dB above a 9 ns run,
+which puts ip1db about 0.1 dB low, on the safe side. In the CI run of the
+finished tree every corner needed two compressed runs, and the whole
+sign-off took 342 s on 8 cores.
 A step of 0.8 ps is refused by the reduction (under ten points a cycle),
 and 0.6 ps and a relaxed reltol both move the gain of the compressed runs
 enough to shift the 1 dB point across a grid point. The walk needs three
@@ -289,8 +294,9 @@ share of iref3 from ng then starved the reference at slow_cold (vreg
 
 The split first-inversion load and a first inversion at 7 uA left 45.0
 degrees at fast_cold. A 3k rppd in series with the 1.2 pF Miller plate
-adds a zero, and the reference loop keeps 78 degrees or more at every
-corner.
+adds a zero, and the reference loop keeps 84 degrees or more at every
+corner. The least margin of any bias loop is now 55.9 degrees, in the g
+loop of snola_cbias at fast_cold.
 
 1.30 Time-step stalls in the ramp testbenches
 ---------------------------------------------

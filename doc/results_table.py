@@ -97,7 +97,31 @@ def bias_table(folder):
     print_table(["Quantity", "Unit"], lines)
 
 
-TABLES = {"spec": spec_table, "bias": bias_table}
+# ----------------------------------------------------------------------
+# Compression and noise parts from the post logs of a signoff run
+# ----------------------------------------------------------------------
+# bench, figure, title, unit
+EXTRA_ROWS = [
+    ("p1db", "op1db_dbm", "Output P1dB at 140 GHz", "dBm"),
+    ("p1db", "istage2_ref_ma", "Stage 2 current in the p1db run", "mA"),
+    ("noise", "excess_input", "Noise part, input network", ""),
+    ("noise", "excess_q1", "Noise part, Q1", ""),
+    ("noise", "excess_q2", "Noise part, Q2", ""),
+    ("noise", "excess_cascode", "Noise part, Lx and stage-1 tank", ""),
+    ("noise", "excess_stage2", "Noise part, stage 2", ""),
+    ("noise", "excess_bias", "Noise part, bias feeds", ""),
+]
+
+
+def extra_table(folder):
+    logs = {(bench, corner): read_log(Path(folder) / bench / corner / "post.log")
+            for bench in ("p1db", "noise") for corner in CORNERS}
+    lines = [([title, unit], [logs[(bench, corner)].get(name) for corner in CORNERS])
+             for bench, name, title, unit in EXTRA_ROWS]
+    print_table(["Quantity", "Unit"], lines)
+
+
+TABLES = {"spec": spec_table, "bias": bias_table, "extra": extra_table}
 
 if __name__ == "__main__":
     TABLES[sys.argv[1]](sys.argv[2])

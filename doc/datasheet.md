@@ -2,9 +2,9 @@
 
 ## 1 Description
 
-SNOLA is a two-stage differential cascode low-noise amplifier for 140 GHz in IHP SG13G2. The first stage resonates its cascode node with a series coil Lx between the common-emitter collector and the common-base emitter, so the common-base device adds less noise and steals less gain. The second stage is a plain cascode tuned above the first to flatten the band. A self-biased ΔVBE reference sets every current, through rppd-fed diode mirrors for the common-emitter bases and a sinking rail vb2 = vcc/2 + VBE for the common-base bases. Coils and lines are lumped models with a series Q of 12 at 140 GHz and lie outside the drawn core.
+SNOLA is a two-stage differential cascode low-noise amplifier for 140 GHz in IHP SG13G2. The first stage resonates its cascode node with a series coil Lx between the common-emitter collector and the common-base emitter, so the common-base device adds less noise and steals less gain. The second stage is a plain cascode tuned above the first to flatten the band, with its emitters grounded through their straps alone. A self-biased ΔVBE reference sets every current, through rppd-fed diode mirrors for the common-emitter bases and a sinking rail vb2 = vcc/2 + VBE for the common-base bases. The load coils of each stage return to their own decoupled rail (v1, v2) behind 3 Ω to vcc. Coils and lines are lumped models with a series Q of 12 at 140 GHz and lie outside the drawn core. Every decoupling plate is simulated as the kit's cap_rfcmim, so its plate and feed inductance is in the netlist.
 
-Every figure in this datasheet comes from the schematic, with estimated wire loads and modelled strap inductance. The core is not drawn yet, so no figure is extracted, and the behavioural model is not built yet.
+Every figure in this datasheet comes from the schematic, with estimated wire loads and modelled strap inductance. The core is not drawn yet, so no figure is extracted, and the behavioural model is not built yet. The slow_hot corner misses the gain, band and noise rows, and section 8 gives the reason.
 
 ## 2 Ports
 
@@ -23,18 +23,23 @@ The stage devices and the main passives are given below, at the values in netlis
 
 | Item | Value | Note |
 |---|---|---|
-| Q1, Q2 (stage 1) | npn13G2, 2 emitters, 2.5 mA a side | two emitters halve the tank capacitance of four |
-| Q3, Q4 (stage 2) | npn13G2, 2 emitters, 2.9 mA a side | fT 338 GHz at tt against 285 GHz for four emitters |
-| Lin, Le1, Lx, Ld1 | 62, 20, 72, 53 pH | stage-1 tank near 131 GHz, loaded Q 2.9 |
-| Lm, Le2, Ld2 | 120, 20, 30 pH | stage-2 tank near 152 GHz, loaded Q 2.8 |
-| Cin, Cm, Cout | 370, 18, 12 fF | stage-2 load line 180 Ω a side |
-| Common-base rails | 2.2 pF a stage behind 20 Ω rsil | bases reach them through 5 µm straps |
+| Q1, Q2 (stage 1) | npn13G2, 3 emitters, 2.5 mA a side at tt | F − 1 of Q1 and Q2 0.9 and 0.6 lower than two emitters at slow_hot |
+| Q3, Q4 (stage 2) | npn13G2, 2 emitters, 3.0 mA a side at tt | three add under 0.1 dB and narrow the band |
+| Lin, Le1, Lx, Ld1 | 55, 20, 48, 35 pH | Lx at the NF minimum at slow_hot |
+| Lm, Ld2 | 53, 37 pH | no stage-2 emitter coil (+1.8 dB at slow_hot) |
+| Cin, Cm, Cout | 800, 11, 10 fF | Cin a DC block, Cm and Cout series arms |
+| Common-base rails | four 12 µm plates, and 2.2 pF behind 5 Ω, behind 20 Ω rsil a stage | bases reach them through 5 µm straps |
+| Load returns v1, v2 | four 12 µm plates each, 3 Ω rsil to vcc | one return a stage keeps the common mode stable |
+| bb1, bb3 | 1 pF behind 100 Ω rsil | damps the shunt coils in the common mode |
+| Supply | four 12 µm plates, and 10 pF in two 57.7 µm plates behind 8 Ω | the bulk damps the 1 nH bond |
+| Mirrors | four one-emitter npn13G2 a stage, base rppd 120k and 150k | the base rppd lifts the current where beta is low |
+| ΔVBE pair | 8 one-emitter and 16 ten-emitter npn13G2 (1:20) | shared mismatch cut to 3.9 % of stage 1 |
 
-The tank frequencies and loaded Q were read from the differential impedance at o1 and o2 in the tuning runs at tt, before the common-base base straps were modelled. The fT figures come from an AC run of one npn13G2 at 2.5 mA and VCE 1.25 V at tt, run by hand on the kit's card, and the load line from the same tuning runs. All are schematic figures.
+The values were set by searches at slow_hot on the schematic with the stage currents of the new bias, and checked at every corner. The device sizes that the drawing will need (npn13G2 with three emitters, an rppd with bar 0 and a cap_rfcmim with its guard ring) were drawn with the kit's PCells and passed the kit's DRC and an LVS match by `signoff run --only drc,lvs` on a one-cell test layout outside the project.
 
 ## 4 Operating conditions
 
-The amplifier is judged at the five corners below, with the kit's HBT, rppd and MIM corner sections.
+The amplifier is judged at the five locked corners below, with the kit's HBT, rppd and MIM corner sections.
 
 | Corner | Process | vcc (V) | Temperature | res, cap, hbt |
 |---|---|---|---|---|
@@ -44,27 +49,49 @@ The amplifier is judged at the five corners below, with the kit's HBT, rppd and 
 | fast_cold | ff | 2.625 | −40 °C | bcs |
 | fast_hot | ff | 2.625 | 85 °C | bcs |
 
+`make crossed` runs the sp, noise, power, startup and loops testbenches at four crossed corners outside CI (signoff/crossed/snola_crossed.toml). The table gives what the run of this tree printed, on the schematic.
+
+| Crossed corner | vcc (V) | Temperature | res, cap / hbt | S21 at 140 GHz (dB) | Least S21 (dB) | NF (dB) | Result |
+|---|---|---|---|---|---|---|---|
+| slow_cold_high | 2.625 | −40 °C | wcs / wcs | 15.55 | 12.22 | 6.53 | every row met |
+| fast_hot_low | 2.375 | 85 °C | bcs / bcs | 20.67 | 14.58 | 5.76 | every row met |
+| hbt_slow_passive_fast | 2.375 | 85 °C | bcs / wcs | 11.94 | 8.31 | 8.81 | S21, least S21 and NF missed, as at slow_hot |
+| hbt_fast_passive_slow | 2.625 | −40 °C | wcs / bcs | 24.08 | 18.87 | 4.05 | every row met |
+
 ## 5 Performance
 
-The table below gives every binding row at each corner. It was generated by doc/results_table.py from spec/values.csv of the CI run of this tree (signoff run signoff/snola.toml, 2026-12-20), and every figure is from the schematic (estimated wire loads and modelled straps, no extraction). The rows that miss their limit stand in signoff/pending.
+The table below gives every binding row at each corner. It was generated by doc/results_table.py from spec/values.csv of the CI run of this tree (signoff run signoff/snola.toml on a clean clone of this tree, 2026-12-20), and every figure is from the schematic (estimated wire loads and modelled straps, no extraction). The rows that miss their limit stand in signoff/pending.
 
 | Row | Limit | Unit | tt | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| S21 at 140 GHz | at least 15 | dB | 15.29 | 7.905 | 12.17 | 21.71 | 18.52 |
-| Least S21, 125 to 155 GHz | at least 12 | dB | 12.8 | 4.736 | 8.94 | 17.8 | 15.57 |
-| Worst S11, 130 to 150 GHz | at most -8 | dB | -16.74 | -18.84 | -16.71 | -10.6 | -13.81 |
-| Least K, differential, 1 to 300 GHz | above 1 |  | 267.3 | 459.4 | 335.6 | 175 | 212.7 |
-| Greatest delta, differential | below 1 |  | 0.9967 | 0.9961 | 0.9961 | 0.9973 | 0.9973 |
-| Least K, common mode, 1 to 300 GHz | above 1 |  | 65.87 | 55.83 | 51.88 | 35.63 | 46.27 |
-| Greatest delta, common mode | below 1 |  | 0.9899 | 0.9891 | 0.9906 | 0.9901 | 0.9892 |
-| NF at 140 GHz | at most 8 | dB | 6.716 | 9.585 | 6.995 | 4.382 | 6.278 |
-| Input P1dB at 140 GHz | at least -24 | dBm | -14.24 | -10.12 | -13.81 | -18.69 | -15.48 |
-| Transient gain at 140 GHz, -40 dBm | at least 15 | dB | 15.27 | 7.852 | 12.12 | 21.73 | 18.53 |
-| DC power | at most 60 at tt | mW | 28.91 |  |  |  |  |
-| Least bias loop phase margin | at least 45 | deg | 82.5 | 78.97 | 79.66 | 78 | 79.49 |
-| Start-up settling, worst ramp | at most 1 | us | 0.06919 | 0.08316 | 0.1194 | 0.05666 | 0.03413 |
+| S21 at 140 GHz | at least 15 | dB | 18.39 | 11.54 | 15.37 | 23.77 | 20.76 |
+| Least S21, 125 to 155 GHz | at least 12 | dB | 13.66 | 7.874 | 12.15 | 17.47 | 14.62 |
+| Worst S11, 130 to 150 GHz | at most -8 | dB | -14.09 | -19.96 | -17.44 | -9.916 | -11.39 |
+| Least K, differential, 1 to 300 GHz | above 1 |  | 128.1 | 246.8 | 176.1 | 69.87 | 91.5 |
+| Greatest delta, differential | below 1 |  | 0.9867 | 0.9841 | 0.9841 | 0.9891 | 0.9891 |
+| Least K, common mode, 1 to 300 GHz | above 1 |  | 209 | 165.8 | 130.3 | 169 | 200.4 |
+| Greatest delta, common mode | below 1 |  | 0.9211 | 0.8954 | 0.9176 | 0.9439 | 0.9285 |
+| NF at 140 GHz | at most 8 | dB | 6.214 | 8.984 | 6.55 | 3.952 | 5.757 |
+| Input P1dB at 140 GHz | at least -24 | dBm | -17.13 | -11.8 | -15.7 | -21.46 | -18.89 |
+| Transient gain at 140 GHz, -40 dBm | at least 15 | dB | 18.44 | 11.51 | 15.37 | 23.91 | 20.87 |
+| DC power | at most 60 at tt | mW | 29.38 |  |  |  |  |
+| Least bias loop phase margin | at least 45 | deg | 72.42 | 84.49 | 81.95 | 55.91 | 69.75 |
+| Start-up settling, worst ramp | at most 1 | us | 0.08435 | 0.08762 | 0.1454 | 0.08089 | 0.04618 |
 
-The stretch rows gate nothing. NF stays above 6.5 dB at tt, slow_hot and slow_cold, and the output imbalance at 140 GHz over 30 mismatch samples at tt is 1.30 dB at 3 sigma against 0.3 dB.
+The project's own row on mismatch, S21 at 140 GHz at tt over 30 fixed-seed samples at its 3σ low, is 16.54 dB against 15 dB. Over the same samples the stage currents have a σ/mean of 9.3 % and 6.4 %. The stretch rows gate nothing: NF stays above 6.5 dB at slow_hot and slow_cold, and the output imbalance at 140 GHz is 2.15 dB at 3σ against 0.3 dB.
+
+The compression and noise of the same run are given below. OP1dB is the IP1dB plus the −40 dBm gain less 1 dB, and each noise part is the share of F − 1 at 140 GHz.
+
+| Quantity | Unit | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| Output P1dB at 140 GHz | dBm | 0.4439 | -1.402 | -1.356 | 1.853 | 1.334 |
+| Stage 2 current in the p1db run | mA | 5.97 | 5.704 | 5.377 | 7.566 | 6.344 |
+| Noise part, input network |  | 0.09879 | 0.1125 | 0.07472 | 0.0799 | 0.121 |
+| Noise part, Q1 |  | 1.49 | 2.43 | 1.353 | 0.8273 | 1.49 |
+| Noise part, Q2 |  | 1.003 | 2.39 | 1.201 | 0.3882 | 0.7769 |
+| Noise part, Lx and stage-1 tank |  | 0.1286 | 0.2491 | 0.1396 | 0.06363 | 0.1113 |
+| Noise part, stage 2 |  | 0.4618 | 1.732 | 0.7499 | 0.1253 | 0.2648 |
+| Noise part, bias feeds |  | 5.506e-25 | 4.786e-26 | 3.678e-26 | 4.548e-24 | 2.56e-24 |
 
 ## 6 Bias
 
@@ -72,16 +99,19 @@ The bias at each corner comes from the power testbench on the schematic, run by 
 
 | Quantity | Unit | tt | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Stage 1 current | mA | 4.994 | 4.598 | 3.167 | 4.865 | 7.533 |
-| Stage 2 current | mA | 5.844 | 4.609 | 4.618 | 7.656 | 7.661 |
-| Bias current, all blocks | mA | 0.7675 | 0.7042 | 0.5096 | 0.8327 | 1.062 |
-| vreg | V | 1.185 | 1.236 | 1.152 | 1.134 | 1.211 |
-| iref1 | uA | 154.8 | 176.8 | 107.2 | 125.1 | 205.7 |
-| iref3 | uA | 188.7 | 194.7 | 151.2 | 179.4 | 229.3 |
-| Cascode node x1 less vcc/2 | mV | -0.9297 | -23.66 | 3.929 | 21.52 | -3.651 |
-| vb2 sink current | uA | 110.6 | 76.91 | 57.41 | 142.1 | 175.8 |
-| Upper sink device VCE | V | 1.325 | 1.249 | 1.246 | 1.389 | 1.402 |
-| DC power | mW | 28.91 | 23.35 | 19.64 | 35.01 | 42.54 |
+| Stage 1 current | mA | 5.03 | 5.764 | 3.221 | 4.116 | 7.033 |
+| Stage 2 current | mA | 5.967 | 5.703 | 5.376 | 7.555 | 6.336 |
+| Bias current, all blocks | mA | 0.7955 | 0.6978 | 0.5284 | 0.8968 | 1.106 |
+| vreg | V | 1.168 | 1.207 | 1.14 | 1.129 | 1.191 |
+| iref1 | uA | 157.4 | 167.2 | 110 | 135.7 | 211.1 |
+| iref3 | uA | 198.1 | 185.1 | 169.2 | 208.6 | 232.4 |
+| Cascode node x1 less vcc/2 | mV | 21.73 | -14.81 | 21.31 | 45.07 | 26.93 |
+| Cascode node m2 less vcc/2 | mV | -10.14 | -42.59 | -26.09 | 3.458 | 10.1 |
+| vb2 sink current | uA | 110 | 68.79 | 55.75 | 140.9 | 178.8 |
+| Upper sink device VCE | V | 1.326 | 1.243 | 1.246 | 1.391 | 1.406 |
+| DC power | mW | 29.38 | 28.65 | 21.61 | 32.96 | 37.9 |
+
+During the 100 ns supply ramp Q1 reaches up to 1.56 V VCE for under 50 ns, because the common-base rail rises before the stage current. Q1 then carries 3 to 5 µA with its base held by the mirror and VCB near 1.0 V, far from BVCBO of 3.8 V, so the overshoot is safe. On the 10 µs ramp it stays at or below 1.35 V.
 
 ## 7 Curves
 
@@ -95,10 +125,10 @@ The rows and parts below are not met or not built yet, and each stands in signof
 
 | Item | State |
 |---|---|
-| S21 at 140 GHz, least S21 in band, transient gain | missed at slow_hot and slow_cold, met at tt and the fast corners |
+| S21 at 140 GHz, least S21 in band, transient gain | missed at slow_hot, met at every other corner |
 | NF at 140 GHz | missed at slow_hot |
 | Model rows | the Verilog-A model is not built yet |
 | Drawn core | not drawn yet, so no figure is extracted |
 | Planted model and layout faults | wait for the model and the layout |
 
-The stretch rows are printed and gate nothing. The imbalance row misses its 0.3 dB at 3 sigma, as the kit's 10 % emitter-area mismatch predicts.
+At slow_hot the two cascode cells offer 22.5 dB of maximum available gain at 140 GHz, and the Q-12 coils take 4.05 dB of it. With every coil lossless the same networks would give 15.8 dB, because the band from 125 to 155 GHz holds each cascode load at 200 to 300 Ω. Three recorded attempts at the network values and emitter counts reached 11.75 dB with the planned bias, so the slow_hot rows are out of reach within the two-stage plan and the Q of 12. At slow_hot Q1 and Q2 alone give 4.8 of F − 1, against 5.31 for 8 dB, so the noise row needs quieter stage-1 devices at 85 °C. The stretch rows are printed and gate nothing.
