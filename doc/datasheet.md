@@ -35,7 +35,7 @@ The stage devices and the main passives are given below, at the values in netlis
 | Mirrors | four one-emitter npn13G2 a stage, base rppd 120k and 150k | the base rppd lifts the current where beta is low |
 | ΔVBE pair | 8 one-emitter and 16 ten-emitter npn13G2 (1:20) | shared mismatch cut to 3.9 % of stage 1 |
 
-The values were set by searches at slow_hot on the schematic with the stage currents of the new bias, and checked at every corner. The device sizes that the drawing will need (npn13G2 with three emitters, an rppd with bar 0 and a cap_rfcmim with its guard ring) were drawn with the kit's PCells and passed the kit's DRC and an LVS match by `signoff run --only drc,lvs` on a one-cell test layout outside the project.
+The RF values were set by searches at slow_hot on the schematic, with the stage currents forced in a what-if copy to the planned temperature slopes, and checked at every corner on the product's own bias. The devices that the drawing will need were placed from the kit's PCells in a test cell outside the project (npn13G2 with one, three and ten emitters, an rppd of 0.5 by 40 µm with bar 0, and a 12 µm cap_rfcmim with its guard ring and a 10.8 µm feed), and that cell passed the kit's DRC and an LVS match (`signoff run --only drc,lvs`). The other plate sizes (25.77, 38.24 and 57.7 µm) passed the kit's KLayout DRC alone.
 
 ## 4 Operating conditions
 
