@@ -173,6 +173,17 @@ CI run. The table gives each with its fix and the run that now covers it.
      - power at every corner (make corners), startup at every corner
        printing vce_ramp_max_v, tests/test_decoupling.py for the plate
        size.
+   * - B4
+     - S21 at 140 GHz was 7.9 dB at slow_hot and 12.2 dB at slow_cold,
+       because the networks were matched for width at tt under a loaded-Q
+       window of 2.5 to 3 and delivered under half of the cells' MAG. The
+       HBT wcs card took 4.3 dB of the 7.4 dB lost from tt to slow_hot.
+     - high
+     - The window was withdrawn and the RF path searched again at
+       slow_hot (three-emitter stage 1, no stage-2 emitter coil). S21 is
+       now 11.5 dB at slow_hot and 15.4 dB at slow_cold. slow_hot stays
+       open (C2).
+     - sp and func at every corner.
 
 3 Review of the revised plan
 ============================

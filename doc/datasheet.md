@@ -49,7 +49,7 @@ The amplifier is judged at the five locked corners below, with the kit's HBT, rp
 | fast_cold | ff | 2.625 | −40 °C | bcs |
 | fast_hot | ff | 2.625 | 85 °C | bcs |
 
-`make crossed` runs the sp, noise, power, startup and loops testbenches at four crossed corners outside CI (signoff/crossed/snola_crossed.toml). The table gives what the run of this tree printed, on the schematic.
+`make crossed` runs the sp, noise, power, startup and loops testbenches at four crossed corners outside CI (signoff/crossed/snola_crossed.toml). The table gives what `make crossed` printed on this tree, on the schematic.
 
 | Crossed corner | vcc (V) | Temperature | res, cap / hbt | S21 at 140 GHz (dB) | Least S21 (dB) | NF (dB) | Result |
 |---|---|---|---|---|---|---|---|
