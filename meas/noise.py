@@ -10,7 +10,7 @@ from meas import CARRIER_HZ, DIFFERENTIAL_OHM, Refusal
 from meas.band import magnitude_db, power_db, value_at
 from meas.fundamental import decibel
 from meas.guard import check_log
-from meas.rawfile import check_axis, check_data, check_size, header_count, open_raw, read_vectors
+from meas.rawfile import check_axis, check_data, open_checked, read_vectors
 from meas.report import main
 
 BOLTZMANN = 1.380649e-23
@@ -75,15 +75,9 @@ def group_of(vector):
 def device_totals(path):
     """Density of each device at the carrier, from a one-point .noise run
     with one point a summary."""
-    raw = open_raw(path)
-    points = header_count(raw, path, "No. Points")
-    variables = header_count(raw, path, "No. Variables")
-    names = list(raw.get_trace_names())
-    if len(names) != variables:
-        raise Refusal(f"{path}: {len(names)} variables, header says {variables}")
+    raw, points, names = open_checked(path)
     if points != 1 or names[0].lower() != "frequency":
         raise Refusal(f"{path}: expected one frequency point, found {points} of '{names[0]}'")
-    check_size(raw, path, points, variables)
     frequency = check_axis(check_data(np.asarray(raw.get_axis()), points, path, names[0]), path)
     if abs(frequency[0] / CARRIER_HZ - 1) > 1e-9:
         raise Refusal(f"{path}: contributions are at {frequency[0] / 1e9:g} GHz, not the carrier")

@@ -55,6 +55,20 @@ def check_size(raw, path, points, variables):
         raise Refusal(f"{path}: {len(content)} bytes, header needs {expected}")
 
 
+def open_checked(path):
+    """Raw file, point count and vector names, with the header and the
+    file length checked against each other."""
+    path = Path(path)
+    raw = open_raw(path)
+    points = header_count(raw, path, "No. Points")
+    variables = header_count(raw, path, "No. Variables")
+    names = list(raw.get_trace_names())
+    if len(names) != variables:
+        raise Refusal(f"{path}: {len(names)} variables, header says {variables}")
+    check_size(raw, path, points, variables)
+    return raw, points, names
+
+
 def find_name(names, wanted, path):
     # ngspice writes a voltage vector made with let as v(name), a current
     # one as i(name)
@@ -89,15 +103,9 @@ def read_vectors(path, axis_name, names, complex_data=False, types=None):
     types maps a vector name to the type the raw header must declare.
     """
     path = Path(path)
-    raw = open_raw(path)
-    points = header_count(raw, path, "No. Points")
-    variables = header_count(raw, path, "No. Variables")
-    stored = list(raw.get_trace_names())
-    if len(stored) != variables:
-        raise Refusal(f"{path}: {len(stored)} variables, header says {variables}")
+    raw, points, stored = open_checked(path)
     if stored[0].lower() != axis_name:
         raise Refusal(f"{path}: axis is '{stored[0]}', expected '{axis_name}'")
-    check_size(raw, path, points, variables)
 
     flags = raw.get_raw_property("Flags").lower()
     if ("complex" in flags) != complex_data:
