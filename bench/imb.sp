@@ -30,7 +30,7 @@ rln    outn  0     50
 set num_threads=1
 op
 let i1 = 1e3*(l.xdut.xle1p.l1#branch + l.xdut.xle1n.l1#branch)
-let i2 = 1e3*(l.xdut.xle2p.l1#branch + l.xdut.xle2n.l1#branch)
+let i2 = 1e3*(l.xdut.xse3p.l1#branch + l.xdut.xse3n.l1#branch)
 echo "istage1_ma = $&i1"
 echo "istage2_ma = $&i2"
 ac lin 1 140e9 140e9

@@ -32,32 +32,28 @@ rln    outn  0     50
 * ----------------------------------------------------------------------
 * Power sweep
 * ----------------------------------------------------------------------
-* Run 0 at -40 dBm is the small-signal reference gain and lasts 4 ns, the
-* drift window of the reduction and one more nanosecond. The compressed
-* runs then walk a 4 dB grid from -34 to -2 dBm, starting at the grid
-* point nearest to 2 dBm less the reference gain. The walk goes up until one
-* run is compressed by more than 1.05 dB, then down from its lowest point
-* until one is compressed by less than 0.95 dB, so the 1 dB point always
-* lies between two neighbouring runs, whichever way the reduction's fit
-* reads a run near 1 dB. Each lasts
-* 9 ns, five times the bias time constant of 1.7 ns at bb1 and bb3, so
-* that the bias has moved to its compressed value before the last 20
-* cycles. The base rppd of the mirrors adds a slower tail: at fast_cold a
-* 40 ns run reads the -18 dBm gain 0.022 dB above a 9 ns run, which puts
-* ip1db about 0.1 dB low, on the safe side.
-* Against 12 ns runs over the whole grid the bracket moves ip1db by
-* 0.03 dB at fast_cold. The 0.4 ps step reads the -40 dBm gain 0.07 dB
-* below a 0.2 ps step, and the same offset stands in every run. The
-* compression that steers the walk is a trapezoidal DFT over the last 20
-* cycles, which reads within 0.02 dB of the reduction's spline fit, hence
-* the 0.05 dB margins. Only the reduction gives the figures. The gain is
-* the available power gain, 2 |vout| / |emf| with equal 100 ohm source and
-* load.
+* Run 0 at -40 dBm gives the small-signal reference in 4 ns, the
+* reduction's 3 ns drift window and one more. The compressed runs walk the
+* 4 dB grid from -34 to -2 dBm, starting nearest 2 dBm less the reference
+* gain: up until one run is compressed by over 1.05 dB, then down from the
+* lowest until one is under 0.95 dB. The trapezoidal DFT that steers the
+* walk reads within 0.02 dB of the reduction's fit, so the 1 dB point lies
+* between neighbouring runs however the fit reads a run near 1 dB. Only
+* the reduction gives the figures.
+*
+* Each compressed run lasts 9 ns, five times the 1.7 ns bias time constant
+* at bb1 and bb3 measured on the first build. The base rppd of the mirrors
+* adds a slower tail, which reads ip1db about 0.1 dB low at fast_cold
+* against 40 ns runs. The 0.4 ps step reads every gain 0.07 dB under a
+* 0.2 ps step. The comparison with the full sweep is in doc/failures.rst.
+*
+* The gain is the available power gain, 2 |vout| / |emf|, with equal
+* 100 ohm source and load.
 .csparam fin = {fin}
 .control
 set num_threads=1
 save v(outp) v(outn) l.xdut.xle1p.l1#branch l.xdut.xle1n.l1#branch
-+ l.xdut.xle2p.l1#branch l.xdut.xle2n.l1#branch
++ l.xdut.xse3p.l1#branch l.xdut.xse3n.l1#branch
 
 set kidx = 0
 set pk = -40
@@ -75,7 +71,7 @@ while $kidx lt 8
   tran 0.4p $tstop 0 0.4p
   let vout = v(outp) - v(outn)
   let istage1 = l.xdut.xle1p.l1#branch + l.xdut.xle1n.l1#branch
-  let istage2 = l.xdut.xle2p.l1#branch + l.xdut.xle2n.l1#branch
+  let istage2 = l.xdut.xse3p.l1#branch + l.xdut.xse3n.l1#branch
   write p1db_{$kidx}.raw vout istage1 istage2
   echo "pin_dbm_$kidx = $pk"
   if $kidx eq 0

@@ -363,8 +363,8 @@ planned. IP1dB meets -24 dBm at every corner.
 
 Without the 20 pH stage-2 emitter coil S21 at slow_hot gains 1.8 dB, and
 fast_cold stays under 26 dB. The emitter reaches ground through its
-10 um strap, which keeps the instance names xle2p and xle2n, because every
-testbench takes the stage-2 current from l.xdut.xle2p.l1. Without the
+10 um strap, and every testbench now takes the stage-2 current from
+that strap (l.xdut.xse3p.l1). Without the
 coil's series resistance stage 2 rose from 5.84 to 6.16 mA at tt, and the
 mirror was re-centred.
 

@@ -28,7 +28,7 @@ GROUPS = [
     ("q2",      r"^xdut\.xcore\.xq2[pn]\."),
     ("cascode", r"^xdut\.(xlx[pn]|xsc1[pn]|xsx1[pn]|xld1[pn]|xso1[pn]|xsv1[pn]|xsb2[pn])\."),
     ("stage2",  r"^xdut\.(xcore\.(xq3[pn]|xq4[pn]|xcm[pn]|xcout[pn])|xlm[pn]|xsb3[pn]|xsl3[pn]"
-                r"|xle2[pn]|xse3[pn]|xld2[pn]|xso2[pn]|xsv2[pn]|xsb4[pn])\."),
+                r"|xse3[pn]|xld2[pn]|xso2[pn]|xsv2[pn]|xsb4[pn])\."),
     ("bias",    r"^(xdut\.(xref|xcbias|xcore)\.|rbond$)"),
 ]
 

@@ -80,12 +80,12 @@ xld1n  o1nc   v1nc   gnd   coil l=35p
 * Stage 2 coils
 * ----------------------------------------------------------------------
 * The stage-2 emitter has no coil, because 20 pH costs 1.8 dB at slow_hot
-* and the fast_cold gain stays under 26 dB without it. Its ground strap
-* keeps the name xle2p, which the testbenches probe for the stage current.
+* and the fast_cold gain stays under 26 dB without it. The testbenches
+* read the stage-2 current in its ground strap.
 xlmp   b3pc   bb3pc  gnd   coil l=53p       $ bias feed and interstage shunt
 xlmn   b3nc   bb3nc  gnd   coil l=53p
-xle2p  e3p    gnd    strap len=10u
-xle2n  e3n    gnd    strap len=10u
+xse3p  e3p    gnd    strap len=10u
+xse3n  e3n    gnd    strap len=10u
 xld2p  o2pc   v2pc   gnd   coil l=37p       $ stage 2 tank and output match
 xld2n  o2nc   v2nc   gnd   coil l=37p
 

@@ -91,7 +91,7 @@ The compression and noise of the same run are given below. OP1dB is the IP1dB pl
 | Noise part, Q2 |  | 1.003 | 2.39 | 1.201 | 0.3882 | 0.7769 |
 | Noise part, Lx and stage-1 tank |  | 0.1286 | 0.2491 | 0.1396 | 0.06363 | 0.1113 |
 | Noise part, stage 2 |  | 0.4618 | 1.732 | 0.7499 | 0.1253 | 0.2648 |
-| Noise part, bias feeds |  | 5.506e-25 | 4.786e-26 | 3.678e-26 | 4.548e-24 | 2.56e-24 |
+| Noise part, bias and decoupling |  | 5.506e-25 | 4.786e-26 | 3.678e-26 | 4.548e-24 | 2.56e-24 |
 
 ## 6 Bias
 
