@@ -22,7 +22,7 @@ xrh1   vcc   vh    gnd   rppd w=0.5u l=362.1u b=0      $ 184k, vh 38 mV over vcc
 xrh2   vh    gnd   gnd   rppd w=0.5u l=385u b=0        $ 200k
 
 * replica VBE
-xqr    vb2   vb2   er    gnd  npn13G2 Nx=1
+xqr    vb2   vb2   er    gnd  npn13G2 Nx=1             $ replica of the common-base VBE
 xrr    er    gnd   gnd   rppd w=0.5u l=100u b=0        $ 51k, 26 uA
 
 * error pair
@@ -37,8 +37,8 @@ xrt    t     gnd   gnd   rppd w=0.5u l=48u b=0         $ 25k, 25 uA tail
 * upper base divider
 * Two diodes under r1 put tb at 2 VBE with under 1.6k source resistance.
 xr1    vb2   tb    gnd   rppd w=1u l=50u b=0           $ 13k
-xqq1   tb    tb    q     gnd  npn13G2 Nx=1
-xqq2   q     q     gnd   gnd  npn13G2 Nx=1
+xqq1   tb    tb    q     gnd  npn13G2 Nx=1             $ first of two diodes, tb at 2 VBE
+xqq2   q     q     gnd   gnd  npn13G2 Nx=1             $ second diode
 
 * sink feed
 * The pair takes its current at mdt, above md, so that qp keeps its
@@ -63,7 +63,7 @@ xqb2   s     g     gnd   gnd  npn13G2 Nx=10
 
 * mirror input, 1:20
 xqx    md    md    mdc   gnd  npn13G2 Nx=1             $ keeps qd below 1.45 V VCE
-xqd    mdc   g     gnd   gnd  npn13G2 Nx=1
+xqd    mdc   g     gnd   gnd  npn13G2 Nx=1             $ mirror input, one emitter against the 20 of the sink
 
 .ends snola_cbias_sink
 
@@ -72,7 +72,7 @@ xqd    mdc   g     gnd   gnd  npn13G2 Nx=1
 * ----------------------------------------------------------------------
 .subckt snola_cbias_follower vb2 gnd md g
 xrhc   vb2   hc    gnd   rppd w=0.5u l=19.5u b=0       $ 10k, keeps qh below 1.45 V VCE
-xqh    hc    md    g     gnd  npn13G2 Nx=1
+xqh    hc    md    g     gnd  npn13G2 Nx=1             $ base follower, holds g under 2k
 xrbl   g     gnd   gnd   rppd w=0.5u l=80u b=0         $ 41k, 19 uA holds g under 2k
 .ends snola_cbias_follower
 

@@ -91,7 +91,7 @@ xrcb1s cb1   cb1s  gnd   rsil w=4u l=1.57u b=0                      $ 5R, near s
 xccb1  cb1s  gnd   gnd   cap_rfcmim w=38.24u l=38.24u wfeed=30u     $ 2.2 pF, bias decoupling
 
 xrcb2  vb2   cb2   gnd   rsil w=1u l=1.57u b=0                      $ 20R, own rail for stage 2
-xccb2a cb2   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
+xccb2a cb2   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u         $ 0.22 pF, RF ground of the rail
 xccb2b cb2   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
 xccb2c cb2   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
 xccb2d cb2   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u

@@ -51,7 +51,7 @@ xr1    eb    gnd   gnd   rppd w=2u l=28.2u b=0         $ 3.7k, 21 uA, wide for m
 * first inversion
 xrp1a  vcc   n1t   gnd   rppd w=0.5u l=379.2u b=0      $ 195k, the start-up pulls n1t
 xrp1b  n1t   n1    gnd   rppd w=0.5u l=58.1u b=0       $ 30k, 7 uA, holds n1t over vx
-xqg1   n1    na    eg1   gnd  npn13G2 Nx=1
+xqg1   n1    na    eg1   gnd  npn13G2 Nx=1             $ first inversion, same density as qa
 xre1   eg1   gnd   gnd   rppd w=0.5u l=2.26u b=0       $ 1.3k, keeps na under n1 and the stage gain near 25 dB
 
 * second inversion
@@ -71,7 +71,7 @@ xrz    nz    n1    gnd   rppd w=1u l=11.3u b=0         $ 3k, its zero keeps the 
 * draws a false base current that grows as the time step shrinks.
 xrs    vcc   vx    gnd   rppd w=0.5u l=1557u b=0       $ 800k, 2 uA
 xrx    vx    nx    gnd   rppd w=0.5u l=214u b=0        $ 110k, vx 0.22 V over one VBE
-xqx    nx    nx    gnd   gnd  npn13G2 Nx=1
+xqx    nx    nx    gnd   gnd  npn13G2 Nx=1             $ one VBE under vx, the tail reference
 xrt    es    gnd   gnd   rppd w=0.5u l=23.1u b=0       $ 12k, 16 uA while dead, over the rp1a current
 xqs    n1t   vx    es    gnd  npn13G2 Nx=4             $ steers the tail into n1t while vreg is low
 xqk    cg2   vreg  es    gnd  npn13G2 Nx=4             $ takes the tail once vreg has risen
