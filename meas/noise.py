@@ -24,10 +24,10 @@ DENSITY_TYPE = "voltage^2-density"
 # each noise source. Whatever else sits in the core is bias or decoupling.
 GROUPS = [
     ("input",   r"^xdut\.(xlin[pn]|xle1[pn]|xsb1[pn]|xsl1[pn]|xse1[pn]|xcore\.xcin[pn])\."),
-    ("q1",      r"^xdut\.xcore\.xq1[pn]\."),
-    ("q2",      r"^xdut\.xcore\.xq2[pn]\."),
+    ("q1",      r"^xdut\.xcore\.xq1[pn][abc]\."),
+    ("q2",      r"^xdut\.xcore\.xq2[pn][abc]\."),
     ("cascode", r"^xdut\.(xlx[pn]|xsc1[pn]|xsx1[pn]|xld1[pn]|xso1[pn]|xsv1[pn]|xsb2[pn])\."),
-    ("stage2",  r"^xdut\.(xcore\.(xq3[pn]|xq4[pn]|xcm[pn]|xcout[pn])|xlm[pn]|xsb3[pn]|xsl3[pn]"
+    ("stage2",  r"^xdut\.(xcore\.(xq3[pn][ab]|xq4[pn][ab]|xcm[pn]|xcout[pn])|xlm[pn]|xsb3[pn]|xsl3[pn]"
                 r"|xse3[pn]|xld2[pn]|xso2[pn]|xsv2[pn]|xsb4[pn])\."),
     ("bias",    r"^(xdut\.(xref|xcbias|xcore)\.|rbond$)"),
 ]

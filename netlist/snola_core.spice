@@ -9,15 +9,30 @@
 * ----------------------------------------------------------------------
 * Stage 1 and stage 2 cascodes
 * ----------------------------------------------------------------------
-xq1p   c1p   b1p   e1p   gnd  npn13G2 Nx=3          $ three emitters at 2.5 mA, F - 1 0.9 lower than two at slow_hot
-xq1n   c1n   b1n   e1n   gnd  npn13G2 Nx=3
-xq2p   o1p   b2p   x1p   gnd  npn13G2 Nx=3          $ same as Q1, F - 1 0.6 lower than two at slow_hot
-xq2n   o1n   b2n   x1n   gnd  npn13G2 Nx=3
+* Every stage device is split into one-emitter instances, so that each
+* pair can be drawn on a common centroid, three a side in stage 1 and two
+* in stage 2. Each instance draws its own emitter area.
+xq1pa  c1p   b1p   e1p   gnd  npn13G2 Nx=1          $ three emitters at 2.5 mA, F - 1 0.9 lower than two at slow_hot
+xq1pb  c1p   b1p   e1p   gnd  npn13G2 Nx=1
+xq1pc  c1p   b1p   e1p   gnd  npn13G2 Nx=1
+xq1na  c1n   b1n   e1n   gnd  npn13G2 Nx=1
+xq1nb  c1n   b1n   e1n   gnd  npn13G2 Nx=1
+xq1nc  c1n   b1n   e1n   gnd  npn13G2 Nx=1
+xq2pa  o1p   b2p   x1p   gnd  npn13G2 Nx=1          $ same as Q1, F - 1 0.6 lower than two at slow_hot
+xq2pb  o1p   b2p   x1p   gnd  npn13G2 Nx=1
+xq2pc  o1p   b2p   x1p   gnd  npn13G2 Nx=1
+xq2na  o1n   b2n   x1n   gnd  npn13G2 Nx=1
+xq2nb  o1n   b2n   x1n   gnd  npn13G2 Nx=1
+xq2nc  o1n   b2n   x1n   gnd  npn13G2 Nx=1
 
-xq3p   m2p   b3p   e3p   gnd  npn13G2 Nx=2          $ two emitters at 3.0 mA, higher fT than four
-xq3n   m2n   b3n   e3n   gnd  npn13G2 Nx=2
-xq4p   o2p   b4p   m2p   gnd  npn13G2 Nx=2          $ same device and current as Q3
-xq4n   o2n   b4n   m2n   gnd  npn13G2 Nx=2
+xq3pa  m2p   b3p   e3p   gnd  npn13G2 Nx=1          $ two emitters at 3.0 mA, higher fT than four
+xq3pb  m2p   b3p   e3p   gnd  npn13G2 Nx=1
+xq3na  m2n   b3n   e3n   gnd  npn13G2 Nx=1
+xq3nb  m2n   b3n   e3n   gnd  npn13G2 Nx=1
+xq4pa  o2p   b4p   m2p   gnd  npn13G2 Nx=1          $ same device and current as Q3
+xq4pb  o2p   b4p   m2p   gnd  npn13G2 Nx=1
+xq4na  o2n   b4n   m2n   gnd  npn13G2 Nx=1
+xq4nb  o2n   b4n   m2n   gnd  npn13G2 Nx=1
 
 * DC blocks
 xcinp  inp   b1p   cap_cmim w=23.04u l=23.04u       $ 800 fF, DC block, -j1.4R at 140 GHz
@@ -44,7 +59,10 @@ xqm1a  iref1 mb1   em1   gnd  npn13G2 Nx=1          $ one of four, each with its
 xqm1b  iref1 mb1   em1   gnd  npn13G2 Nx=1
 xqm1c  iref1 mb1   em1   gnd  npn13G2 Nx=1
 xqm1d  iref1 mb1   em1   gnd  npn13G2 Nx=1
-xrbm1  iref1 mb1   gnd   rppd w=0.5u l=233.3u b=0      $ 120k, 0.2 uA base current at tt
+xrbm1a iref1 rm1a  gnd   rppd w=0.5u l=58.3u b=0       $ 120k in four straight bars, 0.2 uA base current at tt
+xrbm1b rm1a  rm1b  gnd   rppd w=0.5u l=58.3u b=0
+xrbm1c rm1b  rm1c  gnd   rppd w=0.5u l=58.3u b=0
+xrbm1d rm1c  mb1   gnd   rppd w=0.5u l=58.3u b=0
 xcbm1  iref1 mb1   cap_cmim w=18.2u l=18.2u          $ 0.5 pF, a plain diode above 3 MHz
 xrem1  em1   gnd   gnd   rppd w=2u l=4.29u b=0         $ 590R, 5.0 mA in stage 1 at tt
 xrbb1  iref1 bb1   gnd   rppd w=1u l=1.54u b=0         $ 470R, under 5 mV of base-current drop
@@ -53,7 +71,11 @@ xqm3a  iref3 mb3   em3   gnd  npn13G2 Nx=1          $ one of four
 xqm3b  iref3 mb3   em3   gnd  npn13G2 Nx=1
 xqm3c  iref3 mb3   em3   gnd  npn13G2 Nx=1
 xqm3d  iref3 mb3   em3   gnd  npn13G2 Nx=1
-xrbm3  iref3 mb3   gnd   rppd w=0.5u l=291.6u b=0      $ 150k, holds stage 2 within 5 % at slow_hot
+xrbm3a iref3 rm3a  gnd   rppd w=0.5u l=58.3u b=0       $ 150k in five straight bars, holds stage 2 within 5 % at slow_hot
+xrbm3b rm3a  rm3b  gnd   rppd w=0.5u l=58.3u b=0
+xrbm3c rm3b  rm3c  gnd   rppd w=0.5u l=58.3u b=0
+xrbm3d rm3c  rm3d  gnd   rppd w=0.5u l=58.3u b=0
+xrbm3e rm3d  mb3   gnd   rppd w=0.5u l=58.3u b=0
 xcbm3  iref3 mb3   cap_cmim w=18.2u l=18.2u          $ 0.5 pF
 xrem3  em3   gnd   gnd   rppd w=2u l=3.88u b=0         $ 535R, 6.0 mA in stage 2 at tt
 xrbb3  iref3 bb3   gnd   rppd w=1u l=1.54u b=0         $ 470R

@@ -17,12 +17,12 @@ r1    a     b     {r}
 .ends arm
 
 .subckt core ap an bp bn cp cn dp dn ep en fp fn
-xq1p  ap    bp    arm r=20
-xq1n  an    bn    arm r=20
-xq2p  bp    cp    arm r=30
-xq2n  bn    cn    arm r=30
-xq3p  dp    ep    arm r=40
-xq3n  dn    en    arm r=40
+xq1pa ap    bp    arm r=20
+xq1na an    bn    arm r=20
+xq2pa bp    cp    arm r=30
+xq2na bn    cn    arm r=30
+xq3pa dp    ep    arm r=40
+xq3na dn    en    arm r=40
 .ends core
 
 .subckt bias ap an bp bn
