@@ -6,12 +6,13 @@
 .include snola_core.spice
 .include snola_ref.spice
 .include snola_cbias.spice
+.include snola_decap.spice
 .include snola_wires.spice
 
 .subckt snola inp inn outp outn vcc gnd
 
 * ----------------------------------------------------------------------
-* Core, bias and wire loads
+* Core, bias, plates and wire loads
 * ----------------------------------------------------------------------
 xcore  inp   inn   b1p   b1n   e1p   e1n   c1p   c1n   x1p   x1n
 +      o1p   o1n   b3p   b3n   e3p   e3n   o2p   o2n   outp outn
@@ -19,6 +20,7 @@ xcore  inp   inn   b1p   b1n   e1p   e1n   c1p   c1n   x1p   x1n
 +      bb1   bb3   iref1 iref3 vb2   v1    v2    vcc   gnd   snola_core
 xref   vcc   gnd   iref1 iref3 snola_ref
 xcbias vcc   gnd   vb2   snola_cbias
+xdecap vcc   cb1   cb2   bb1   bb3   gnd   snola_decap
 xwires inp   inn   b1p   b1n   e1p   e1n   c1p   c1n   x1p   x1n
 +      o1p   o1n   b3p   b3n   e3p   e3n   o2p   o2n   outp outn
 +      gnd   snola_wires

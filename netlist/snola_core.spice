@@ -85,14 +85,16 @@ xrbb3  iref3 bb3   gnd   rppd w=1u l=1.54u b=0         $ 470R
 * ----------------------------------------------------------------------
 * Every plate is a cap_rfcmim, drawn as the MIM PCell with its guard ring,
 * so that its plate and feed inductance is simulated and survives
-* extraction. Each feed is drawn at the kit's widest, w - 1.2 um or 30 um,
-* because the feed inductance falls with its width.
+* extraction. Each feed is drawn at the kit's widest, w - 1.2 um, because
+* the feed inductance falls with its width.
 *
 * Only the common mode sees these nodes, and with the plain plates of
 * the first build its Rollett K fell to -27 at tt. The RF ground of each
-* supply and common-base rail is therefore an array of 12 um plates, each
-* about 7 pH and series resonant near 120 GHz. The larger plates sit
-* behind rsil to damp their resonance with the array.
+* common-base rail and load return is therefore an array of 12 um plates,
+* each about 7 pH and series resonant near 120 GHz, drawn two a side next
+* to the ports that it serves. The bulk plates behind rsil, and the supply
+* plates, sit in the top level (snola_decap), because the core's long
+* edges are taken by the coil ports.
 *
 * The load coils of stage 1 and stage 2 return to their own rails v1 and
 * v2, each with its own array and a 3 Ohm rsil to vcc. With one shared
@@ -101,35 +103,22 @@ xrbb3  iref3 bb3   gnd   rppd w=1u l=1.54u b=0         $ 470R
 * tolerate 5 pH in front of every array.
 
 * common-base rails, one rsil a stage
-* Each rail abuts its common-base pair. The bases reach it through 5 um
-* straps, which the top level models between b2p/b2n and cb1 and between
-* b4p/b4n and cb2, because extraction gives no inductance.
+* The bases reach each rail through 5 um straps, which the top level
+* models between b2p/b2n and cb1 and between b4p/b4n and cb2, because
+* extraction gives no inductance.
 xrcb1  vb2   cb1   gnd   rsil w=1u l=1.57u b=0                      $ 20R, keeps the two rails from one high-Q loop
 xccb1a cb1   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u         $ 0.22 pF, RF ground of the rail
 xccb1b cb1   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
 xccb1c cb1   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
 xccb1d cb1   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
-xrcb1s cb1   cb1s  gnd   rsil w=4u l=1.57u b=0                      $ 5R, near sqrt(L/C) of bulk plate and array
-xccb1  cb1s  gnd   gnd   cap_rfcmim w=38.24u l=38.24u wfeed=30u     $ 2.2 pF, bias decoupling
 
 xrcb2  vb2   cb2   gnd   rsil w=1u l=1.57u b=0                      $ 20R, own rail for stage 2
 xccb2a cb2   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u         $ 0.22 pF, RF ground of the rail
 xccb2b cb2   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
 xccb2c cb2   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
 xccb2d cb2   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
-xrcb2s cb2   cb2s  gnd   rsil w=4u l=1.57u b=0                      $ 5R
-xccb2  cb2s  gnd   gnd   cap_rfcmim w=38.24u l=38.24u wfeed=30u     $ 2.2 pF
 
-* mirror outputs
-* The cold ends of Lin and Lm see these plates in the common mode only.
-* A series rsil turns the shunt coils into lossy branches there and takes
-* about 6 dB off the common-mode gain.
-xrbb1s bb1   bb1s  gnd   rsil w=1u l=13u b=0                        $ 100R, common-mode damping of Lin
-xcbb1  bb1s  gnd   gnd   cap_rfcmim w=25.77u l=25.77u wfeed=24.5u   $ 1.0 pF, bias filter of bb1
-xrbb3s bb3   bb3s  gnd   rsil w=1u l=13u b=0                        $ 100R, common-mode damping of Lm
-xcbb3  bb3s  gnd   gnd   cap_rfcmim w=25.77u l=25.77u wfeed=24.5u   $ 1.0 pF
-
-* supply
+* load returns
 xrv1   vcc   v1    gnd   rsil w=8u l=2.14u b=0                      $ 3R, stage-1 load return, 15 mV at 5 mA
 xcv1a  v1    gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u         $ 0.22 pF, RF return of Ld1
 xcv1b  v1    gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
@@ -141,13 +130,5 @@ xcv2a  v2    gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u         $ 0.22 pF, R
 xcv2b  v2    gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
 xcv2c  v2    gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
 xcv2d  v2    gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
-
-xcvrfa vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u         $ 0.22 pF, RF ground of the core supply
-xcvrfb vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
-xcvrfc vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
-xcvrfd vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
-xrvd   vcc   vd    gnd   rsil w=4u l=3.29u b=0                      $ 8R, damps the 1 nH bond, 17R peak at 1.6 GHz
-xcvda  vd    gnd   gnd   cap_rfcmim w=57.7u l=57.7u wfeed=30u       $ 5.0 pF, bulk in two legal plates
-xcvdb  vd    gnd   gnd   cap_rfcmim w=57.7u l=57.7u wfeed=30u       $ 5.0 pF
 
 .ends snola_core
