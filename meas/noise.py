@@ -29,7 +29,7 @@ GROUPS = [
     ("cascode", r"^xdut\.(xlx[pn]|xsc1[pn]|xsx1[pn]|xld1[pn]|xso1[pn]|xsv1[pn]|xsb2[pn])\."),
     ("stage2",  r"^xdut\.(xcore\.(xq3[pn][ab]|xq4[pn][ab]|xcm[pn]|xcout[pn])|xlm[pn]|xsb3[pn]|xsl3[pn]"
                 r"|xse3[pn]|xld2[pn]|xso2[pn]|xsv2[pn]|xsb4[pn])\."),
-    ("bias",    r"^(xdut\.(xref|xcbias|xcore)\.|rbond$)"),
+    ("bias",    r"^(xdut\.(xref|xcbias|xcore|xdecap)\.|rbond$)"),
 ]
 
 # The device totals must add up to the output spectrum
