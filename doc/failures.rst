@@ -388,3 +388,32 @@ from -40 to -14 dBm. The walk now integrates the raw samples by the
 trapezoidal rule (within 0.02 dB of the fit) and needs a run under 0.95 dB
 and one over 1.05 dB, so the reduction finds the 1 dB point between
 neighbouring grid points.
+
+1.37 Three-emitter pairs cannot share a centroid
+------------------------------------------------
+
+A pair of single three-emitter devices has no common centroid, and a
+two-way split of three emitters is not possible. Each stage device is now
+three one-emitter instances in stage 1 and two in stage 2, drawn on a
+common centroid. The one-emitter card carries about 1 fF more collector
+to substrate capacitance for each three emitters, because cjcp scales as
+Nx to the power 0.8. On the schematic (sp testbench) S21 at 140 GHz moved
+from 18.39 to 18.29 dB at tt, from 11.54 to 11.01 dB at slow_hot and from
+15.37 to 14.92 dB at slow_cold, where the least S21 from 125 to 155 GHz
+fell from 12.15 to 11.15 dB. A 2 x 2-emitter split of stage 1 shifted the
+band down by another 5 GHz and was not taken. The band is re-centred on
+the extracted core, where the wiring adds to the same nodes.
+
+1.38 Plates that left the core
+------------------------------
+
+The core's long edges carry every coil port, two rows of 16, and each
+port must lie within its strap length of its device. The 12 um plates
+need 23.3 um squares with their guard rings, and with the bulk and supply
+plates the core held about 30,000 um2 of plate, so the ports would have
+sat 60 um or more from their devices. The bulk plates behind rsil (cb1s,
+cb2s, bb1s, bb3s), the supply array and the bond damper (vd) now sit in
+the top level as snola_decap, beside the core, with the same devices.
+The sp and loops testbenches gave the same figures before and after the
+move at tt. The arrays of cb1, cb2, v1 and v2 stay in the core, two plates
+beside each of their ports.
