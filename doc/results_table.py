@@ -109,6 +109,7 @@ EXTRA_ROWS = [
     ("noise", "excess_q2", "Noise part, Q2", ""),
     ("noise", "excess_cascode", "Noise part, Lx and stage-1 tank", ""),
     ("noise", "excess_stage2", "Noise part, stage 2", ""),
+    ("noise", "excess_core", "Noise part, extracted core devices", ""),
     ("noise", "excess_bias", "Noise part, bias and decoupling", ""),
 ]
 

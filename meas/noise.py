@@ -21,7 +21,9 @@ REFERENCE_KELVIN = 290.0
 DENSITY_TYPE = "voltage^2-density"
 
 # Contributor groups, matched in this order against the device path of
-# each noise source. Whatever else sits in the core is bias or decoupling.
+# each noise source. An extracted core numbers its devices (x12), because
+# parallel instances cannot be told apart, so they count as one group.
+# Whatever else sits in the core is bias or decoupling.
 GROUPS = [
     ("input",   r"^xdut\.(xlin[pn]|xle1[pn]|xsb1[pn]|xsl1[pn]|xse1[pn]|xcore\.xcin[pn])\."),
     ("q1",      r"^xdut\.xcore\.xq1[pn][abc]\."),
@@ -29,6 +31,7 @@ GROUPS = [
     ("cascode", r"^xdut\.(xlx[pn]|xsc1[pn]|xsx1[pn]|xld1[pn]|xso1[pn]|xsv1[pn]|xsb2[pn])\."),
     ("stage2",  r"^xdut\.(xcore\.(xq3[pn][ab]|xq4[pn][ab]|xcm[pn]|xcout[pn])|xlm[pn]|xsb3[pn]|xsl3[pn]"
                 r"|xse3[pn]|xld2[pn]|xso2[pn]|xsv2[pn]|xsb4[pn])\."),
+    ("core",    r"^xdut\.xcore\.x\d+\."),
     ("bias",    r"^(xdut\.(xref|xcbias|xcore|xdecap)\.|rbond$)"),
 ]
 

@@ -12,6 +12,7 @@ from meas.rawfile import read_vectors
 from support import KIT, ROOT
 
 CORE = ROOT / "netlist" / "snola_core.spice"
+DECAP = ROOT / "netlist" / "snola_decap.spice"
 OMEGA = 2 * math.pi * 140e9
 MIM_F_PER_UM2 = 1.5e-15
 LARGEST_PLATE_UM = 75.0
@@ -68,9 +69,9 @@ def plates(text, cell="snola_core"):
     return found
 
 
-def plate_faults(text):
+def plate_faults(text, cell="snola_core"):
     faults = []
-    for name, model, nodes, sizes in plates(text):
+    for name, model, nodes, sizes in plates(text, cell):
         if "gnd" in nodes[:2] and model != "cap_rfcmim":
             faults.append(f"{name}: decoupling plate is {model}")
         if max(sizes["w"], sizes["l"]) > LARGEST_PLATE_UM:
@@ -83,15 +84,18 @@ def plate_faults(text):
 
 
 # ----------------------------------------------------------------------
-# Core netlist
+# Core and top-level plates
 # ----------------------------------------------------------------------
 
-def test_core_plates_are_rf_and_legal():
-    text = CORE.read_text()
-    decoupling = [plate for plate in plates(text) if "gnd" in plate[2][:2]]
-    assert len(decoupling) >= 6
-    assert {"cb1", "cb2", "v1", "v2", "vcc", "vd"} <= {plate[2][0] for plate in decoupling}
-    assert plate_faults(text) == []
+@pytest.mark.parametrize("path, cell, rails", [
+    (CORE, "snola_core", {"cb1", "cb2", "v1", "v2"}),
+    (DECAP, "snola_decap", {"cb1s", "cb2s", "bb1s", "bb3s", "vcc", "vd"}),
+], ids=["core", "decap"])
+def test_plates_are_rf_and_legal(path, cell, rails):
+    text = path.read_text()
+    decoupling = [plate for plate in plates(text, cell) if "gnd" in plate[2][:2]]
+    assert rails <= {plate[2][0] for plate in decoupling}
+    assert plate_faults(text, cell) == []
 
 
 @pytest.mark.parametrize("old, new, fault", [
@@ -99,21 +103,22 @@ def test_core_plates_are_rf_and_legal():
      "xcvrfa vcc   gnd   cap_cmim w=12u l=12u", "xcvrfa: decoupling plate is cap_cmim"),
     ("xcvda  vd    gnd   gnd   cap_rfcmim w=57.7u l=57.7u",
      "xcvda  vd    gnd   gnd   cap_rfcmim w=81.6u l=81.6u", "xcvda: 81.6 x 81.6 um"),
-    ("w=12u l=12u wfeed=10.8u", "w=12u l=12u wfeed=11u", "wfeed outside 1 to 10.8 um"),
+    ("xcvrfb vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u",
+     "xcvrfb vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=11u", "wfeed outside 1 to 10.8 um"),
     ("xcvrfd vcc   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u",
      "cvrfd  vcc   gnd   0.22p", "cvrfd: decoupling plate is capacitor element"),
 ], ids=["ideal_plate", "oversize_plate", "wide_feed", "spice_capacitor"])
 def test_fault_is_reported(old, new, fault):
-    text = CORE.read_text()
+    text = DECAP.read_text()
     assert old in text
-    faults = plate_faults(text.replace(old, new, 1))
+    faults = plate_faults(text.replace(old, new, 1), "snola_decap")
     assert len(faults) == 1 and fault in faults[0], faults
 
 
 @pytest.mark.parametrize("old, new", [
     ("cap_rfcmim w=12u l=12u wfeed=10.8u", "cap_rfcmim l=12u wfeed=10.8u"),
     ("cap_rfcmim w=12u l=12u wfeed=10.8u", "cap_rfcmim w=12q l=12u wfeed=10.8u"),
-    ("xcbb1  bb1s  gnd   gnd   cap_rfcmim", "xcbb1  bb1s  gnd   cap_rfcmim"),
+    ("xccb1a cb1   gnd   gnd   cap_rfcmim", "xccb1a cb1   gnd   cap_rfcmim"),
     (".subckt snola_core", ".subckt snola_kern"),
 ], ids=["no_width", "bad_unit", "missing_port", "no_cell"])
 def test_garbled_netlist_is_refused(old, new):

@@ -11,7 +11,7 @@ from meas.rawfile import read_vectors
 from support import assert_refused, edited
 
 SOURCE_OHM = 100.0
-GROUPS = ["input", "q1", "q2", "cascode", "stage2", "bias"]
+GROUPS = ["input", "q1", "q2", "cascode", "stage2", "core", "bias"]
 SUMMARY = "noise v(outp,outn) vin lin 1 140e9 140e9 1"
 
 
@@ -50,10 +50,10 @@ def test_pad_noise_figure_is_its_loss(simulate, reduce, tmp_path):
 
 
 def test_parts_by_group(simulate, reduce, tmp_path):
-    # Leg resistances of 10, 20, 30, 15, 40 and 25 ohm, each counted twice
+    # Leg resistances of 10, 20, 30, 15, 40, 35 and 25 ohm, each counted twice
     result = reduce("noise", simulate(tmp_path, "noise_parts.sp"))
     assert result.returncode == 0, result.stderr
-    parts = dict(input=0.2, q1=0.4, q2=0.6, cascode=0.3, stage2=0.8, bias=0.5)
+    parts = dict(input=0.2, q1=0.4, q2=0.6, cascode=0.3, stage2=0.8, core=0.7, bias=0.5)
     assert result.figures == {
         "nf_140_db": pytest.approx(10 * math.log10(1 + sum(parts.values())), abs=0.01),
         **excess(**parts),

@@ -9,9 +9,10 @@ noise_parts series resistors named after the amplifier's contributor groups
 * ----------------------------------------------------------------------
 * Resistor chain
 * ----------------------------------------------------------------------
-* Each leg carries 10, 20, 30, 15, 40 and 25 ohm in the groups input, q1,
-* q2, cascode, stage2 and bias, so each group adds twice its leg value
-* over the 100 ohm source to F - 1.
+* Each leg carries 10, 20, 30, 15, 40, 35 and 25 ohm in the groups input,
+* q1, q2, cascode, stage2, core and bias, so each group adds twice its leg
+* value over the 100 ohm source to F - 1. x7 and x8 carry the numbered
+* names that an extracted core gives its devices.
 .subckt arm a b r=1
 r1    a     b     {r}
 .ends arm
@@ -23,6 +24,8 @@ xq2pa bp    cp    arm r=30
 xq2na bn    cn    arm r=30
 xq3pa dp    ep    arm r=40
 xq3na dn    en    arm r=40
+x7    ep    fp    arm r=35
+x8    en    fn    arm r=35
 .ends core
 
 .subckt bias ap an bp bn
@@ -36,7 +39,7 @@ xlinn inn   an    arm r=10
 xcore ap an bp bn cp cn dp dn ep en fp fn core
 xlxp  cp    dp    arm r=15
 xlxn  cn    dn    arm r=15
-xref  ep    en    outp  outn  bias
+xref  fp    fn    outp  outn  bias
 .ends dut
 
 * ----------------------------------------------------------------------
