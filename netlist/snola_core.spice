@@ -35,8 +35,10 @@ xq4na  o2n   b4n   m2n   gnd  npn13G2 Nx=1
 xq4nb  o2n   b4n   m2n   gnd  npn13G2 Nx=1
 
 * DC blocks
-xcinp  inp   b1p   cap_cmim w=23.04u l=23.04u       $ 800 fF, DC block, -j1.4R at 140 GHz
-xcinn  inn   b1n   cap_cmim w=23.04u l=23.04u       $ 800 fF
+* The top plate is listed first. Cin has its bottom plate, which carries
+* most of the substrate capacitance, on the source side.
+xcinp  b1p   inp   cap_cmim w=23.04u l=23.04u       $ 800 fF, DC block, -j1.4R at 140 GHz
+xcinn  b1n   inn   cap_cmim w=23.04u l=23.04u       $ 800 fF
 xcmp   o1p   b3p   cap_cmim w=2.66u l=2.66u         $ 11 fF, series arm of the interstage
 xcmn   o1n   b3n   cap_cmim w=2.66u l=2.66u         $ 11 fF
 xcoutp o2p   outp  cap_cmim w=2.53u l=2.53u         $ 10 fF, series arm of the output match
