@@ -32,7 +32,7 @@ rln    outn  0     50
 * the same load. The emitter ties are 0 V sources that read the stage
 * currents.
 xcore  inp inn bb1 bb1 e1p e1n c1p c1n c1p c1n v1 v1
-+      bb3 bb3 e3p e3n v2 v2 outp outn cb1 cb1 cb2 cb2 cb1 cb2
++      bb3 bb3 e3p e3n v2 v2 outp outn cb1 cb2
 +      bb1 bb3 iref1 iref3 vb2 v1 v2 vcc 0 snola_core
 xdecap vcc   cb1   cb2   bb1   bb3   0     snola_decap
 ve1p   e1p   0     0

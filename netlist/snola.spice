@@ -16,7 +16,7 @@
 * ----------------------------------------------------------------------
 xcore  inp   inn   b1p   b1n   e1p   e1n   c1p   c1n   x1p   x1n
 +      o1p   o1n   b3p   b3n   e3p   e3n   o2p   o2n   outp outn
-+      b2p   b2n   b4p   b4n   cb1   cb2
++      cb1   cb2
 +      bb1   bb3   iref1 iref3 vb2   v1    v2    vcc   gnd   snola_core
 xref   vcc   gnd   iref1 iref3 snola_ref
 xcbias vcc   gnd   vb2   snola_cbias
@@ -36,14 +36,6 @@ xsb1p  b1p   b1pc   strap len=15u
 xsl1p  bb1   bb1pc  strap len=15u
 xsb1n  b1n   b1nc   strap len=15u
 xsl1n  bb1   bb1nc  strap len=15u
-
-* The common-base bases reach their rail caps through 5 um straps, drawn
-* to length. Each um adds about 0.1 dB at slow_hot, and the differential
-* K at fast_cold stays above 30 up to 11 um.
-xsb2p  b2p   cb1    strap len=5u
-xsb2n  b2n   cb1    strap len=5u
-xsb4p  b4p   cb2    strap len=5u
-xsb4n  b4n   cb2    strap len=5u
 
 xse1p  e1p   e1pc   strap len=10u
 xse1n  e1n   e1nc   strap len=10u

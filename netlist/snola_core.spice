@@ -3,7 +3,7 @@
 * ======================================================================
 
 .subckt snola_core inp inn b1p b1n e1p e1n c1p c1n x1p x1n o1p o1n
-+ b3p b3n e3p e3n o2p o2n outp outn b2p b2n b4p b4n cb1 cb2
++ b3p b3n e3p e3n o2p o2n outp outn cb1 cb2
 + bb1 bb3 iref1 iref3 vb2 v1 v2 vcc gnd
 
 * ----------------------------------------------------------------------
@@ -18,21 +18,21 @@ xq1pc  c1p   b1p   e1p   gnd  npn13G2 Nx=1
 xq1na  c1n   b1n   e1n   gnd  npn13G2 Nx=1
 xq1nb  c1n   b1n   e1n   gnd  npn13G2 Nx=1
 xq1nc  c1n   b1n   e1n   gnd  npn13G2 Nx=1
-xq2pa  o1p   b2p   x1p   gnd  npn13G2 Nx=1          $ same as Q1, F - 1 0.6 lower than two at slow_hot
-xq2pb  o1p   b2p   x1p   gnd  npn13G2 Nx=1
-xq2pc  o1p   b2p   x1p   gnd  npn13G2 Nx=1
-xq2na  o1n   b2n   x1n   gnd  npn13G2 Nx=1
-xq2nb  o1n   b2n   x1n   gnd  npn13G2 Nx=1
-xq2nc  o1n   b2n   x1n   gnd  npn13G2 Nx=1
+xq2pa  o1p   cb1   x1p   gnd  npn13G2 Nx=1          $ same as Q1, F - 1 0.6 lower than two at slow_hot
+xq2pb  o1p   cb1   x1p   gnd  npn13G2 Nx=1
+xq2pc  o1p   cb1   x1p   gnd  npn13G2 Nx=1
+xq2na  o1n   cb1   x1n   gnd  npn13G2 Nx=1
+xq2nb  o1n   cb1   x1n   gnd  npn13G2 Nx=1
+xq2nc  o1n   cb1   x1n   gnd  npn13G2 Nx=1
 
 xq3pa  m2p   b3p   e3p   gnd  npn13G2 Nx=1          $ two emitters at 3.0 mA, higher fT than four
 xq3pb  m2p   b3p   e3p   gnd  npn13G2 Nx=1
 xq3na  m2n   b3n   e3n   gnd  npn13G2 Nx=1
 xq3nb  m2n   b3n   e3n   gnd  npn13G2 Nx=1
-xq4pa  o2p   b4p   m2p   gnd  npn13G2 Nx=1          $ same device and current as Q3
-xq4pb  o2p   b4p   m2p   gnd  npn13G2 Nx=1
-xq4na  o2n   b4n   m2n   gnd  npn13G2 Nx=1
-xq4nb  o2n   b4n   m2n   gnd  npn13G2 Nx=1
+xq4pa  o2p   cb2   m2p   gnd  npn13G2 Nx=1          $ same device and current as Q3
+xq4pb  o2p   cb2   m2p   gnd  npn13G2 Nx=1
+xq4na  o2n   cb2   m2n   gnd  npn13G2 Nx=1
+xq4nb  o2n   cb2   m2n   gnd  npn13G2 Nx=1
 
 * DC blocks
 * The top plate is listed first. Cin has its bottom plate, which carries
@@ -105,9 +105,10 @@ xrbb3  iref3 bb3   gnd   rppd w=1u l=1.54u b=0         $ 470R
 * tolerate 5 pH in front of every array.
 
 * common-base rails, one rsil a stage
-* The bases reach each rail through 5 um straps, which the top level
-* models between b2p/b2n and cb1 and between b4p/b4n and cb2, because
-* extraction gives no inductance.
+* The common-base bases sit on their rails inside the core, each pair
+* drawn next to the inner feeds of its plates. Extraction gives that
+* path no inductance, and the drawn length is held to what sp and K
+* tolerate at every corner.
 xrcb1  vb2   cb1   gnd   rsil w=1u l=1.57u b=0                      $ 20R, keeps the two rails from one high-Q loop
 xccb1a cb1   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u         $ 0.22 pF, RF ground of the rail
 xccb1b cb1   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
