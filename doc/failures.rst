@@ -417,3 +417,39 @@ the top level as snola_decap, beside the core, with the same devices.
 The sp and loops testbenches gave the same figures before and after the
 move at tt. The arrays of cb1, cb2, v1 and v2 stay in the core, two plates
 beside each of their ports.
+
+1.39 First drawing too capacitive for the tanks
+-----------------------------------------------
+
+The first drawing put each pair in a column of seven or eight slots, with
+p and n buses running its full height and the straps crossing the plate
+pairs. Its extraction gave 15 to 24 fF on each RF net against the 3 to
+6 fF of estimated wire load that the coils were tuned for, and S21 at
+140 GHz at tt fell from 18.3 to 1.3 dB. No coil value could follow,
+because the o1 tank would have needed less than the kit's least coil of
+20 pH once its two 24 um straps were counted. The pairs are now 3 x 3
+grids (stage 1) and cross-quads (stage 2) on the axis, every net leaves
+its block on TopMetal2 with no ground metal under it, and no strap
+crosses a plate. The RF nets came down to 7 to 13 fF.
+
+1.40 Common-base base wiring and stability
+------------------------------------------
+
+With the bases brought to core ports next to their rail ports, the drawn
+base paths were 23 to 78 um, which extraction gives no inductance. On
+the extracted core the differential K at fast_cold fell to -231 with
+10 um of base strap, and stayed above 40 with 1 um. The common-base bases
+are now joined to cb1 and cb2 inside the core, and each base block is
+drawn onto the inner feed of its own plate pair. On the schematic the
+join costs 0.6 dB of S21 at tt (17.71 against 18.29 dB), which the 5 um
+strap had added as peaking, and raises K at every corner.
+
+1.41 Coil ports drawn apart
+---------------------------
+
+A redraw that shortened the interstage placed the v1 plates at the far
+end of the core, 150 um from the o1 straps, and the bb1 label 90 um from
+b1p. A coil is a small loop, and the top level models no lead between
+its two ends, so each coil's two labels must sit together. The v1 and v2
+plate pairs now sit at their tank straps, and bb1 and bb3 run from the
+mirrors to labels beside b1 and b3.

@@ -24,14 +24,17 @@ Each block is one hand-written SPICE subcircuit, listed in the table below.
 | File | Contents |
 |---|---|
 | netlist/snola.spice | Top level: coils, straps, core, reference and common-base bias |
-| netlist/snola_core.spice | Q1 to Q4 of both sides, mirrors, DC blocks and decoupling (the drawn core) |
+| netlist/snola_core.spice | Q1 to Q4 of both sides, mirrors, DC blocks and the rail arrays (the drawn core) |
+| netlist/snola_decap.spice | Bulk and supply plates beside the core |
 | netlist/snola_ref.spice | ΔVBE reference with start-up, output currents iref1 and iref3 |
 | netlist/snola_cbias.spice | Common-base rail vb2 = vcc/2 + VBE with pull-up and stacked sink |
 | netlist/coil.spice | Lumped coil, line and strap models |
-| netlist/snola_wires.spice | Estimated wire loads of the core until it is drawn |
+| layout/snola_core.py | klayout.db script that draws the core (build/gds/snola_core.gds, never committed) |
+| layout/plot_core.py | Picture of the drawn core, doc/snola_core.png |
 | bench/*.sp | Testbenches: sp, noise, p1db, power, startup, func, imb, loops |
 | meas/ | Reduction of raw files to figures (scikit-rf, spicelib) |
 | signoff/snola.toml | Sign-off configuration, with the frozen limits in snola.limits.toml |
+| signoff/snola_core.toml | DRC, LVS and extraction of the drawn core, with one row on it |
 | signoff/crossed/snola_crossed.toml | Crossed corners for `make crossed`, outside CI |
 
 ## 3 Results
@@ -78,6 +81,7 @@ The project needs the tools below on the PATH or at the given place.
 | Tool | Use |
 |---|---|
 | ngspice 45 | Every simulation |
+| KLayout 0.30 (klayout) | Draws the core from the kit's PCells |
 | IHP SG13G2 kit at $PDK_ROOT/ihp-sg13g2 | Device models and their corners |
 | Python 3.11 with venv | Reduction code and its tests (packages in requirements.txt) |
 | signoff | The project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending. |
