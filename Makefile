@@ -4,13 +4,15 @@
 
 PYTHON  ?= python3
 VENV    := .venv
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES := sp noise p1db power startup func imb loops
 CORNERS_ALL := tt slow_hot slow_cold fast_cold fast_hot
 CROSSED     := slow_cold_high fast_hot_low hbt_slow_passive_fast hbt_fast_passive_slow
 CROSSED_BENCHES := sp noise power startup loops
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup sim corners crossed test check plots lock clean
+.PHONY: setup sim corners crossed test gds check plots lock clean
 
 # ----------------------------------------------------------------------
 # Environment
@@ -55,12 +57,20 @@ crossed: setup
 	done; exit $$status
 
 # ----------------------------------------------------------------------
+# Core layout
+# ----------------------------------------------------------------------
+gds: build/gds/snola_core.gds
+
+build/gds/snola_core.gds: layout/snola_core.py
+	$(KLAYOUT) -r layout/snola_core.py
+
+# ----------------------------------------------------------------------
 # Tests, then sign-off of every configuration
 # ----------------------------------------------------------------------
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-check: test
+check: test gds
 	@set -e; for config in $(CONFIGS); do \
 	  signoff run $$config; \
 	done
@@ -68,7 +78,8 @@ check: test
 # ----------------------------------------------------------------------
 # Datasheet curves at the typical corner
 # ----------------------------------------------------------------------
-plots: setup
+plots: setup gds
+	$(KLAYOUT) -r layout/plot_core.py
 	signoff sim signoff/snola.toml sp --corner tt
 	signoff sim signoff/snola.toml noise --corner tt
 	PYTHONPATH=. $(VENV)/bin/python doc/plot_curves.py build/signoff/snola.sim.sp/spec/sp/tt \
