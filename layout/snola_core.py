@@ -339,6 +339,8 @@ MIRROR1_X = 2.0
 MIRROR3_X = 99.3
 CIN_X     = 37.6        # cmim origin
 CIN_Y     = 13.1
+B1_LEVEL  = 18.6        # b1 hop from the Q1 base bus to the Cin top plate
+B1_HOP    = 2.0
 Q1_X      = 72.0
 Q2_X      = 89.6
 STAGE2_X  = 186.5
@@ -506,8 +508,8 @@ for column in (Q1, Q2, STAGE2):
 # plate pair stay clear of its ring ties, and the feet in the pair lanes
 # stay clear of its plates.
 LEVELS = {
-    Q1:     {"c1p": 24.6, "e1p": 23.2, "b1p": 21.8,
-             "c1n": 24.6, "e1n": 23.2, "b1n": 21.8},
+    Q1:     {"c1p": 24.6, "e1p": 23.2, "b1p": 18.6,
+             "c1n": 24.6, "e1n": 23.2, "b1n": 18.6},
     Q2:     {"o1p": 24.6, "b2p": 23.2, "x1p": 21.8,
              "o1n": 24.6, "b2n": 23.2, "x1n": 21.8},
     STAGE2: {"b3p": 24.6, "o2p": 24.6, "e3p": 26.0, "b4p": 23.2,
@@ -539,12 +541,10 @@ def side_nets(side):
 for column, levels in LEVELS.items():
     for net, level in levels.items():
         sign, edge = side_nets(net[-1])
-        target = STRAP_X[net[:-1]]
-        if net[:-1] == "b1":
-            target = CIN_X + 23.04 + 0.3     # into the bottom plate edge of Cin
-        fan_out(column, net, sign * level, target)
         if net[:-1] == "b1":
             continue
+        target = STRAP_X[net[:-1]]
+        fan_out(column, net, sign * level, target)
         strap_foot(target, sign * level)
         strap(net, target, sign * level, edge)
 
@@ -559,22 +559,33 @@ COUT = pcell("cmim", w="2.53u", l="2.53u")
 for side in "pn":
     sign, edge = side_nets(side)
 
-    # Cin, top plate to the input on the left edge
+    # Cin, bottom plate to the input on the left edge
     low = CIN_Y if side == "p" else -CIN_Y - 23.04
     place(top, CIN, CIN_X, low)
     middle = low + 11.52
-    via(CIN_X + 0.9, middle - 2, CIN_X + 4.9, middle + 2, "TopMetal1", "TopMetal2")
-    draw("TopMetal2", LEFT, middle - 2, CIN_X + 4.9, middle + 2)
+    draw("Metal5", CIN_X - 3.6, middle - 1.2, CIN_X, middle + 1.2)
+    via(CIN_X - 3.6, middle - 1.2, CIN_X - 1.6, middle + 1.2, "Metal5", "TopMetal2")
+    draw("TopMetal2", LEFT, middle - 1.2, CIN_X - 1.6, middle + 1.2)
     label("in" + side, LEFT + 1, middle)
-    runs.append(("in" + side, "TopMetal2", CIN_X + 2.9 - LEFT))
+    runs.append(("in" + side, "TopMetal2", CIN_X - 2.6 - LEFT))
 
-    # b1 strap from a Metal5 tab past the Cin top plate
-    # The foot sits 1.64 um beyond the Cin TopMetal1, which is the input.
-    plate_edge = low + 23.04 + 0.6 if side == "p" else low - 0.6
-    foot = plate_edge + sign * 2.2
-    draw("Metal5", STRAP_X["b1"] - 2, plate_edge - sign * 0.3, STRAP_X["b1"] + 2, foot + sign * 1.2)
-    strap_foot(STRAP_X["b1"], foot)
+    # b1 strap straight off the Cin top plate
+    plate_edge = low + 23.04 if side == "p" else low
+    foot = plate_edge - sign * 3.0
+    via(STRAP_X["b1"] - 2, foot - 1.2, STRAP_X["b1"] + 2, foot + 1.2, "TopMetal1", "TopMetal2")
     strap("b1" + side, STRAP_X["b1"], foot, edge)
+
+    # Q1 bases over to the top plate on TopMetal2
+    bus = Q1.bus["b1" + side]
+    level = sign * B1_LEVEL
+    hop = Q1_X - B1_HOP
+    via(bus - 0.4, level - 0.4, bus + 0.4, level + 0.4, "Metal3", "Metal4")
+    draw("Metal4", min(bus - 0.4, hop - 1.0), level - 0.4, max(bus + 0.4, hop + 1.0), level + 0.4)
+    via(hop - 1.0, level - 1.0, hop + 1.0, level + 1.0, "Metal4", "TopMetal2")
+    pad = CIN_X + 23.04 - 2.5
+    via(pad - 2.0, level - 1.0, pad + 2.0, level + 1.0, "TopMetal1", "TopMetal2")
+    draw("TopMetal2", pad - 2.0, level - 1.0, hop + 1.0, level + 1.0)
+    runs.append(("b1" + side, "TopMetal2", hop - pad))
 
     # Cm under the o1 strap, its bottom plate across to the Q3 bases
     for cap, size, net, onward in ((CM, 2.66, "o1", "b3"), (COUT, 2.53, "o2", None)):
