@@ -326,406 +326,397 @@ def mirror(name, bars, rem_length):
 # ----------------------------------------------------------------------
 # Floorplan (um, p/n axis at y = 0, p side above)
 # ----------------------------------------------------------------------
-PITCH     = 7.11        # npn slot pitch, the pSD of neighbours abut
-BUS_NEAR  = 4.6         # first Metal3 bus from the npn centre
-BUS_STEP  = 1.5
-STRAP_W   = 4.0
-TAP_X     = 3.69        # ptap1 origin right of the npn centre, 0.31 pSD space
-
+# Every stage pair is one compact block on the axis. Its nets leave the
+# block upward (p) or downward (n) on TopMetal2 at EXIT, so the straps
+# run straight to the edges. The plate pairs sit above and below the
+# mirrors and the interstage runs, whose band ends at RING_EDGE.
+TOP       = 35.0
+BOTTOM    = -TOP
+RING_EDGE = TOP - PLATE - 2 * RING_BOX
 LEFT      = 0.0
-RIGHT     = 281.0
 
-MIRROR1_X = 2.0
-MIRROR3_X = 99.3
-CIN_X     = 37.6        # cmim origin
-CIN_Y     = 13.1
-B1_LEVEL  = 18.6        # b1 hop from the Q1 base bus to the Cin top plate
-B1_HOP    = 2.0
-Q1_X      = 72.0
-Q2_X      = 89.6
-STAGE2_X  = 186.5
+PX        = 6.7         # npn column pitch, the pSD of neighbours abut
+PY        = 7.11        # npn row pitch, the pSD of neighbours abut
+EXIT      = 10.7        # lower edge of a p exit stack
+STRAP_W   = 4.0
+LANE      = 8.0         # strap pitch over a 3 x 3 block
+RUN_Y     = 4.0         # interstage and output runs
+BB_Y      = 9.2         # bias riser from a mirror to its strap lane
+IREF_Y    = 10.735       # iref lines on Metal5 to the side edges
+SUPPLY_Y  = 10.8        # vcc (above) and vb2 (below) on Metal2
+FEED_W    = 0.4
 
-PAIR_CB1  = 108.5       # centres of the plate pairs
-PAIR_V1   = PAIR_CB1 + 46.0
-PAIR_CB2  = PAIR_V1 + 58.0
-PAIR_V2   = PAIR_CB2 + 46.0
-LANE      = 20.0        # strap lane over a plate pair, beyond its PLUS bar
-
-CM_Y      = 17.9        # centre of the interstage and output caps
-BB_Y      = 11.0        # bias risers leave the mirrors on Metal4 here
-IREF_Y    = 13.0
-VB2_Y     = -12.0
-VCC_Y     = -14.0
-FEED_Y    = -20.0
-
-# strap centres along the top edge, left to right
-STRAP_X = {
-    "b1":  49.0,
-    "bb1": 64.5,
-    "e1":  70.5,
-    "c1":  76.5,
-    "x1":  82.5,
-    "b2":  PAIR_CB1 - LANE,
-    "o1":  PAIR_CB1 + LANE,
-    "b3":  PAIR_V1 + LANE,
-    "bb3": PAIR_V1 + LANE + 6.0,
-    "e3":  PAIR_V1 + LANE + 12.0,
-    "b4":  PAIR_CB2 - LANE,
-    "o2":  PAIR_CB2 + LANE,
-}
+V1_X      = 24.0        # plate pair centres
+MIRROR1_X = 13.0
+CIN_X     = 48.5
+BB1_X     = 75.5
+Q1_X      = 89.5
+Q2_X      = Q1_X + 22.0
+CB1_X     = Q2_X + 28.5
+CM_X      = CB1_X - 6.0
+STAGE2_X  = CB1_X + 37.1
+CB2_X     = STAGE2_X + 33.0
+MIRROR3_X = CB2_X - 10.6
+COUT_X    = CB2_X - 8.0
+V2_X      = MIRROR3_X + 64.5
+RIGHT     = V2_X + 25.2
 
 straps = []             # (net, foot y, edge y, x) for the length table
 runs = []               # (net, metal, um) of side runs inside the core
 
 
 def strap(net, x, foot, edge):
-    """TopMetal2 strap from the centre of its foot stack to the edge."""
+    """TopMetal2 strap from the centre of its exit stack to the edge."""
     sign = 1 if edge > foot else -1
-    draw("TopMetal2", x - STRAP_W / 2, foot - sign * 1.2, x + STRAP_W / 2, edge)
+    draw("TopMetal2", x - STRAP_W / 2, foot - sign * 1.0, x + STRAP_W / 2, edge)
     straps.append((net, foot, edge, x))
 
 
 # ----------------------------------------------------------------------
-# Pair columns
+# Stage blocks
 # ----------------------------------------------------------------------
-# Every instance is unrotated. Each pin leaves its npn sideways to a
-# vertical Metal3 bus of its net: collectors on Metal1 above the device,
-# bases on Metal1 below it, emitters on Metal2 through the middle. The p
-# buses run on the left and the n buses on the right, so the two halves
-# of a pair couple only through the column. A ptap1 right of every npn
-# ties to the right Metal1 spine, and lines past both ends of the column
-# join the two spines.
-class Column:
-    def __init__(self, x, devices, left, right):
-        self.x = x
-        self.devices = devices
-        self.bus = {}
-        for side, nets in ((-1, left), (1, right)):
-            for index, net in enumerate(nets):
-                self.bus[net] = x + side * (BUS_NEAR + BUS_STEP * index)
-        self.spine = (x - BUS_NEAR - BUS_STEP * (len(left) - 1) - 1.2,
-                      x + BUS_NEAR + BUS_STEP * (len(right) - 1) + 1.2)
-        self.reach = {}
+# Every instance is unrotated. Each pin climbs on Metal1 (collector up,
+# base down) or Metal2 (emitter) to a Metal3 track of its own, which runs
+# along the row to the Metal4 trunk of its net. The p devices use the
+# inner tracks and the n devices the outer ones, so the two sides never
+# share a track. p trunks leave the block upward and n trunks downward,
+# one um apart, and climb to TopMetal2 at the block edge.
+TRACKS = {"p": {"c": 2.0, "b": -2.0, "e": -0.35},
+          "n": {"c": 2.8, "b": -2.8, "e": 0.35}}
+HALF_TRACK = 0.21
 
-    def touch(self, net, y):
-        low, high = self.reach.get(net, (y, y))
-        self.reach[net] = (min(low, y), max(high, y))
+
+class Block:
+    def __init__(self, x, devices, trunks):
+        self.x = x
+        self.devices = devices          # (name, dx, dy, side, (c, b, e))
+        self.trunks = {net: x + dx for net, dx in trunks.items()}
+        self.levels = {}
+
+    def pin(self, net, x, y):
+        trunk = self.trunks[net]
+        low, high = min(x, trunk) - 0.25, max(x, trunk) + 0.25
+        for other, left, right in self.levels.setdefault(round(y, 3), []):
+            if other != net and left < high + 0.21 and low < right + 0.21:
+                raise ValueError(f"tracks of {net} and {other} meet at y {y}")
+        self.levels[round(y, 3)].append((net, low, high))
+        draw("Metal3", low, y - HALF_TRACK, high, y + HALF_TRACK)
+        via(trunk - 0.25, y - HALF_TRACK, trunk + 0.25, y + HALF_TRACK, "Metal3", "Metal4")
 
     def build(self):
-        x = self.x
-        for name, y, nets in self.devices:
+        for name, dx, dy, side, (collector, base, emitter) in self.devices:
+            x, y = self.x + dx, dy
             place(top, NPN, x, y)
-            collector, base, emitter = nets
-            bus = self.bus[collector]
-            draw("Metal1", x - 0.6, y + 1.01, x + 0.6, y + 2.9)
-            draw("Metal1", x, y + 2.3, bus, y + 2.9)
-            via(bus - 0.35, y + 2.25, bus + 0.35, y + 2.95, "Metal1", "Metal3")
-            self.touch(collector, y + 2.6)
-            bus = self.bus[base]
-            draw("Metal1", x - 0.6, y - 2.9, x + 0.6, y - 1.02)
-            draw("Metal1", x, y - 2.9, bus, y - 2.3)
-            via(bus - 0.35, y - 2.95, bus + 0.35, y - 2.25, "Metal1", "Metal3")
-            self.touch(base, y - 2.6)
-            bus = self.bus[emitter]
-            draw("Metal2", x, y - 0.5, bus, y + 0.5)
-            via(bus - 0.35, y - 0.35, bus + 0.35, y + 0.35, "Metal2", "Metal3")
-            self.touch(emitter, y)
+            track = TRACKS[side]
+            level = y + track["c"]
+            draw("Metal1", x - 0.3, y + 1.01, x + 0.3, level + HALF_TRACK)
+            via(x - 0.25, level - HALF_TRACK, x + 0.25, level + HALF_TRACK, "Metal1", "Metal3")
+            self.pin(collector, x, level)
+            level = y + track["b"]
+            draw("Metal1", x - 0.3, level - HALF_TRACK, x + 0.3, y - 1.02)
+            via(x - 0.25, level - HALF_TRACK, x + 0.25, level + HALF_TRACK, "Metal1", "Metal3")
+            self.pin(base, x, level)
+            level = y + track["e"]
+            via(x - 0.25, level - HALF_TRACK, x + 0.25, level + HALF_TRACK, "Metal2", "Metal3")
+            self.pin(emitter, x, level)
 
-        # ties and spines
-        left, right = self.spine
-        for _, y, _ in self.devices:
-            place(top, TAP, x + TAP_X, y - 0.39)
-            draw("Metal1", x + TAP_X + 0.14, y - 0.3, right, y + 0.3)
-        ys = sorted(y for _, y, _ in self.devices)
-        self.bottom, self.top = ys[0] - 3.33 - 0.7, ys[-1] + 3.78 + 0.7
-        for line in (self.bottom, self.top):
-            draw("Metal1", left - 0.3, line - 0.3, right + 0.3, line + 0.3)
-        for spine in self.spine:
-            draw("Metal1", spine - 0.3, self.bottom - 0.3, spine + 0.3, self.top + 0.3)
+        # trunks, out through the block edge or between the rows
+        for net, trunk in self.trunks.items():
+            ys = [y for y, entries in self.levels.items() for entry in entries if entry[0] == net]
+            low, high = min(ys) - HALF_TRACK, max(ys) + HALF_TRACK
+            if net[-1] == "p" and net[:2] != "m2":
+                high = EXIT + 1.0
+            elif net[-1] == "n" and net[:2] != "m2":
+                low = -EXIT - 1.0
+            draw("Metal4", trunk - 0.25, low, trunk + 0.25, high)
 
-    def buses(self, exits):
-        for net, (low, high) in self.reach.items():
-            low, high = low - 0.35, high + 0.35
-            if net in exits:
-                level = exits[net]
-                low, high = min(low, level - 0.4), max(high, level + 0.4)
-            bus = self.bus[net]
-            draw("Metal3", bus - 0.4, low, bus + 0.4, high)
+    def exit(self, net, width=2.0):
+        """Stack from the trunk top to TopMetal2 at the block edge, returns its centre."""
+        x = self.trunks[net]
+        sign = 1 if net[-1] == "p" else -1
+        via(x - width / 2, sign * EXIT, x + width / 2, sign * (EXIT + 2.0), "Metal4", "TopMetal2")
+        return x, sign * (EXIT + 1.0)
 
-
-def fan_out(column, net, level, target):
-    """Bus end up to Metal4 at level, across to target, up to Metal5."""
-    bus = column.bus[net]
-    runs.append((net, "Metal4", abs(target - bus)))
-    via(bus - 0.4, level - 0.4, bus + 0.4, level + 0.4, "Metal3", "Metal4")
-    draw("Metal4", bus - 0.4, level - 0.4, target + 0.4, level + 0.4)
-    via(target - 0.4, level - 0.4, target + 0.4, level + 0.4, "Metal4", "Metal5")
+    def tap(self, net, y):
+        """Trunk up to TopMetal2 between the rows, kept to the trunk width on Metal4."""
+        x = self.trunks[net]
+        via(x - 0.25, y - HALF_TRACK, x + 0.25, y + HALF_TRACK, "Metal4", "Metal5")
+        via(x - 0.95, y - 0.95, x + 0.95, y + 0.95, "Metal5", "TopMetal2")
+        return x
 
 
-def strap_foot(x, level, bottom="Metal5"):
-    """Stack from the fan-out up to TopMetal2 at the foot of a strap."""
-    via(x - STRAP_W / 2, level - 1.2, x + STRAP_W / 2, level + 1.2, bottom, "TopMetal2")
+def ties(xs, ys):
+    for x in xs:
+        for y in ys:
+            place(top, TAP, x - 0.39, y - 0.39)
 
 
-# Q1 and Q2: A B B _ A A B from the bottom, A (p) at -3, +1, +2 and B (n)
-# at -2, -1, +3, both centroids on the axis.
-# Q3 and Q4 share one column of eight slots, Q3 Q4 Q4 Q3 Q3 Q4 Q4 Q3 from
-# the bottom, p and n of each pair as ABBA (Q3: p n n p, Q4: p n n p).
-# Q4 takes the inner slots, which keeps its common-base bus short.
+# Q1 and Q2: 3 x 3, p at (-1,-1) (1,0) (0,1) and n at (1,1) (-1,0) (0,-1),
+# both centroids at the centre; the free cells hold the substrate ties.
+GRID_P = [(-1, -1), (1, 0), (0, 1)]
+GRID_N = [(1, 1), (-1, 0), (0, -1)]
+GRID_FREE = [(-1, 1), (0, 0), (1, -1)]
+
+
 def stage1(prefix, c, b, e):
-    pattern = {-3: "pa", -2: "na", -1: "nb", 1: "pb", 2: "pc", 3: "nc"}
     devices = []
-    for slot, suffix in pattern.items():
-        side = suffix[0]
-        devices.append((f"x{prefix}{suffix}", slot * PITCH, (c + side, b + side, e + side)))
+    for side, cells in (("p", GRID_P), ("n", GRID_N)):
+        for suffix, (i, j) in zip("abc", cells):
+            devices.append((f"x{prefix}{side}{suffix}", i * PX, j * PY, side,
+                            (c + side, b + side, e + side)))
     return devices
 
 
-# Buses run nearest first. The base sits between collector and emitter
-# in the common-base column, so the output sees its input only past an AC
-# ground, and away from the collector in the common-emitter ones. The Q4
-# base bus b4p runs on the right, next to its cb2 strap.
-Q1 = Column(Q1_X, stage1("q1", "c1", "b1", "e1"),
-            ["c1p", "e1p", "b1p"], ["c1n", "e1n", "b1n"])
-Q2 = Column(Q2_X, stage1("q2", "o1", "b2", "x1"),
-            ["o1p", "b2p", "x1p"], ["o1n", "b2n", "x1n"])
+# The trunks sit under their strap lanes. c1 and x1 take the facing
+# edges of Q1 and Q2, and b2 the edge next to the cb1 plate pair.
+Q1 = Block(Q1_X, stage1("q1", "c1", "b1", "e1"),
+           {"b1p": -LANE, "b1n": 1 - LANE, "e1p": 0, "e1n": 1, "c1p": LANE, "c1n": LANE + 1})
+Q2 = Block(Q2_X, stage1("q2", "o1", "b2", "x1"),
+           {"x1p": -LANE, "x1n": 1 - LANE, "o1p": 0, "o1n": 1, "b2p": LANE, "b2n": LANE + 1})
 
-stage2_slots = [("xq3pa", "p", 3), ("xq4pa", "p", 4), ("xq4na", "n", 4), ("xq3na", "n", 3),
-                ("xq3nb", "n", 3), ("xq4nb", "n", 4), ("xq4pb", "p", 4), ("xq3pb", "p", 3)]
+# Q3 and Q4: one cross-quad each in two rows, Q3 left and Q4 right next to
+# the cb2 plate pair. m2 joins Q3 collectors to Q4 emitters in the block.
+STAGE2_CELLS = [("xq3pa", 0, 1, "p", 3), ("xq3pb", 1, -1, "p", 3),
+                ("xq3na", 0, -1, "n", 3), ("xq3nb", 1, 1, "n", 3),
+                ("xq4pa", 2, 1, "p", 4), ("xq4pb", 3, -1, "p", 4),
+                ("xq4na", 2, -1, "n", 4), ("xq4nb", 3, 1, "n", 4)]
 stage2_devices = []
-for index, (name, side, pair) in enumerate(stage2_slots):
-    y = (index - 3.5) * PITCH
+for name, column, row, side, pair in STAGE2_CELLS:
     nets = ("m2", "b3", "e3") if pair == 3 else ("o2", "b4", "m2")
-    stage2_devices.append((name, y, tuple(net + side for net in nets)))
-STAGE2 = Column(STAGE2_X, stage2_devices,
-                ["o2p", "m2p", "e3p", "b3p"], ["b4p", "b3n", "e3n", "b4n", "m2n", "o2n"])
+    stage2_devices.append((name, (column - 1.5) * PX, row * PY / 2, side,
+                           tuple(net + side for net in nets)))
+STAGE2 = Block(STAGE2_X, stage2_devices,
+               {"e3p": -13, "e3n": -12, "b3p": -7, "b3n": -6, "m2p": -1.5, "m2n": 1.5,
+                "o2p": 6.5, "o2n": 7.5, "b4p": 12, "b4n": 13})
 
-for column in (Q1, Q2, STAGE2):
-    column.build()
-
-# fan-out levels, above the columns for the p nets and below for the n nets
-# Nets whose Metal4 runs do not overlap share a level. The runs under a
-# plate pair stay clear of its ring ties, and the feet in the pair lanes
-# stay clear of its plates.
-LEVELS = {
-    Q1:     {"c1p": 24.6, "e1p": 23.2, "b1p": 18.6,
-             "c1n": 24.6, "e1n": 23.2, "b1n": 18.6},
-    Q2:     {"o1p": 24.6, "b2p": 23.2, "x1p": 21.8,
-             "o1n": 24.6, "b2n": 23.2, "x1n": 21.8},
-    STAGE2: {"b3p": 24.6, "o2p": 24.6, "e3p": 26.0, "b4p": 23.2,
-             "b3n": 24.6, "o2n": 24.6, "e3n": 26.0, "b4n": 23.2},
-}
-for column, levels in LEVELS.items():
-    column.buses({net: level if net[-1] == "p" else -level for net, level in levels.items()})
-
-# plate band, its rings 0.31 um of pSD clear of the Q2 devices below
-PLATE_Y = 31.5
-TOP = PLATE_Y + PLATE + RING_BOX
-BOTTOM = -TOP
-for column, levels in LEVELS.items():
-    for net, level in levels.items():
-        lane = min(abs(STRAP_X[net[:-1]] - pair) for pair in (PAIR_CB1, PAIR_V1, PAIR_CB2, PAIR_V2))
-        if abs(lane - LANE) < 1e-6 and level > PLATE_Y - 2.5:
-            raise ValueError(f"foot of {net} reaches the plates of its lane")
+# pSD over the free cells and tie rows, so the device rings leave no notch
+PSD = layout.layer(14, 0)
+for block in (Q1, Q2, STAGE2):
+    block.build()
+for block in (Q1, Q2):
+    for i, j in GRID_FREE:
+        top.shapes(PSD).insert(rect(block.x + i * PX - 3.35, j * PY - 3.33, block.x + i * PX + 3.35, j * PY + 3.78))
+for sign in (1, -1):
+    edge = PY / 2 + 3.78 if sign > 0 else -PY / 2 - 3.33
+    top.shapes(PSD).insert(rect(STAGE2.x - 2 * PX, edge, STAGE2.x + 2 * PX, sign * (PY / 2 + 4.3 + 0.5)))
+ties([Q1_X + i * PX for i, _ in GRID_FREE[:1]], [PY])
+for block in (Q1, Q2):
+    for i, j in GRID_FREE:
+        ties([block.x + i * PX], [j * PY])
+ties([STAGE2_X + (column - 1.5) * PX for column in range(4)], [PY / 2 + 4.3, -PY / 2 - 4.3])
 
 
 # ----------------------------------------------------------------------
-# Fan-out and straps of the stage devices
+# Straps of the stage blocks
 # ----------------------------------------------------------------------
-def side_nets(side):
+EXITS = {}
+for block, nets in ((Q1, ("e1", "c1")), (Q2, ("x1", "o1")), (STAGE2, ("e3", "b3", "o2"))):
+    for net in nets:
+        for side, edge in (("p", TOP), ("n", BOTTOM)):
+            x, y = block.exit(net + side, STRAP_W)
+            EXITS[net + side] = (x, y)
+            strap(net + side, x, y, edge)
+
+# common-base bases end on a pad at the block edge, next to the rail label
+for block, net in ((Q2, "b2"), (STAGE2, "b4")):
+    for side in "pn":
+        x, y = block.exit(net + side)
+        EXITS[net + side] = (x, y)
+        label(net + side, x + 0.5, y + (0.9 if side == "p" else -0.9))
+
+
+# ----------------------------------------------------------------------
+# Input caps and b1
+# ----------------------------------------------------------------------
+# Cin has its top plate on b1. The strap leaves the top plate near the
+# edge, and the Q1 bases reach the plate on TopMetal2 from their exit.
+CIN = pcell("cmim", w="23.04u", l="23.04u")
+CIN_LOW = RING_EDGE - 0.54
+for side in "pn":
     sign = 1 if side == "p" else -1
     edge = TOP if side == "p" else BOTTOM
-    return sign, edge
-
-
-for column, levels in LEVELS.items():
-    for net, level in levels.items():
-        sign, edge = side_nets(net[-1])
-        if net[:-1] == "b1":
-            continue
-        target = STRAP_X[net[:-1]]
-        fan_out(column, net, sign * level, target)
-        strap_foot(target, sign * level)
-        strap(net, target, sign * level, edge)
-
-
-# ----------------------------------------------------------------------
-# Input caps, interstage caps, output caps
-# ----------------------------------------------------------------------
-CIN = pcell("cmim", w="23.04u", l="23.04u")
-CM = pcell("cmim", w="2.66u", l="2.66u")
-COUT = pcell("cmim", w="2.53u", l="2.53u")
-
-for side in "pn":
-    sign, edge = side_nets(side)
-
-    # Cin, bottom plate to the input on the left edge
-    low = CIN_Y if side == "p" else -CIN_Y - 23.04
+    low = CIN_LOW if side == "p" else -CIN_LOW - 23.04
     place(top, CIN, CIN_X, low)
-    middle = low + 11.52
-    draw("Metal5", CIN_X - 3.6, middle - 1.2, CIN_X, middle + 1.2)
-    via(CIN_X - 3.6, middle - 1.2, CIN_X - 1.6, middle + 1.2, "Metal5", "TopMetal2")
-    draw("TopMetal2", LEFT, middle - 1.2, CIN_X - 1.6, middle + 1.2)
-    label("in" + side, LEFT + 1, middle)
+    inner = low if side == "p" else low + 23.04
+    outer = low + 23.04 if side == "p" else low
+
+    # bottom plate to the input on the left edge
+    run_y = sign * (RUN_Y)
+    draw("Metal5", CIN_X - 3.6, min(run_y, inner) - sign * 1.0, CIN_X + 0.5, max(run_y, inner) + sign * 1.0)
+    draw("Metal5", CIN_X - 3.6, min(run_y - 1.0, inner + sign), CIN_X + 0.5, max(run_y + 1.0, inner + sign))
+    via(CIN_X - 3.6, run_y - 1.0, CIN_X - 1.6, run_y + 1.0, "Metal5", "TopMetal2")
+    draw("TopMetal2", LEFT, run_y - 1.0, CIN_X - 1.6, run_y + 1.0)
+    label("in" + side, LEFT + 1, run_y)
     runs.append(("in" + side, "TopMetal2", CIN_X - 2.6 - LEFT))
 
-    # b1 strap straight off the Cin top plate
-    plate_edge = low + 23.04 if side == "p" else low
-    foot = plate_edge - sign * 3.0
-    via(STRAP_X["b1"] - 2, foot - 1.2, STRAP_X["b1"] + 2, foot + 1.2, "TopMetal1", "TopMetal2")
-    strap("b1" + side, STRAP_X["b1"], foot, edge)
+    # strap off the top plate
+    foot = outer - sign * 3.0
+    x = CIN_X + 19.0
+    via(x - 2, foot - 1.2, x + 2, foot + 1.2, "TopMetal1", "TopMetal2")
+    strap("b1" + side, x, foot, edge)
 
-    # Q1 bases over to the top plate on TopMetal2
-    bus = Q1.bus["b1" + side]
-    level = sign * B1_LEVEL
-    hop = Q1_X - B1_HOP
-    via(bus - 0.4, level - 0.4, bus + 0.4, level + 0.4, "Metal3", "Metal4")
-    draw("Metal4", min(bus - 0.4, hop - 1.0), level - 0.4, max(bus + 0.4, hop + 1.0), level + 0.4)
-    via(hop - 1.0, level - 1.0, hop + 1.0, level + 1.0, "Metal4", "TopMetal2")
-    pad = CIN_X + 23.04 - 2.5
-    via(pad - 2.0, level - 1.0, pad + 2.0, level + 1.0, "TopMetal1", "TopMetal2")
-    draw("TopMetal2", pad - 2.0, level - 1.0, hop + 1.0, level + 1.0)
-    runs.append(("b1" + side, "TopMetal2", hop - pad))
+    # Q1 bases over to the top plate
+    x, y = Q1.exit("b1" + side)
+    pad_x = CIN_X + 19.0
+    pad_y = inner + sign * 1.2
+    via(pad_x - 2, pad_y - 1.0, pad_x + 2, pad_y + 1.0, "TopMetal1", "TopMetal2")
+    draw("TopMetal2", pad_x - 2, min(pad_y, y) - 1.0, x + 1.0, max(pad_y, y) + 1.0)
+    runs.append(("b1" + side, "TopMetal2", x - pad_x))
 
-    # Cm under the o1 strap, its bottom plate across to the Q3 bases
-    for cap, size, net, onward in ((CM, 2.66, "o1", "b3"), (COUT, 2.53, "o2", None)):
-        x = STRAP_X[net]
-        y = sign * CM_Y
-        place(top, cap, x - size / 2, y - size / 2)
-        via(x - 1, y - 1, x + 1, y + 1, "TopMetal1", "TopMetal2")
-        level = LEVELS[Q2 if net == "o1" else STAGE2][net + side]
-        draw("TopMetal2", x - STRAP_W / 2, y - sign * 1, x + STRAP_W / 2, sign * level)
-        runs.append((net + side, "TopMetal2", level - CM_Y))
-        if onward:
-            bus = STAGE2.bus[onward + side]
-            draw("Metal5", x + size / 2, y - 0.4, bus + 0.4, y + 0.4)
-            via(bus - 0.4, y - 0.4, bus + 0.4, y + 0.4, "Metal3", "Metal5")
-            runs.append((onward + side, "Metal5", abs(bus - x)))
-        else:
-            draw("Metal5", x + size / 2, y - 0.4, RIGHT, y + 0.4)
-            runs.append(("out" + side, "Metal5", RIGHT - x))
-            via(RIGHT - 4, y - 1.2, RIGHT, y + 1.2, "Metal5", "TopMetal2")
-            label("out" + side, RIGHT - 1, y)
+
+# ----------------------------------------------------------------------
+# Interstage and output runs
+# ----------------------------------------------------------------------
+# o1 runs on TopMetal2 from the middle of the Q2 trunk to the top plate of
+# Cm, and b3 on Metal5 from the Cm bottom plate to the Q3 base trunk. o2
+# reaches Cout the same way, and outp leaves on TopMetal2.
+CM = pcell("cmim", w="2.66u", l="2.66u")
+COUT = pcell("cmim", w="2.53u", l="2.53u")
+for side in "pn":
+    sign = 1 if side == "p" else -1
+    y = sign * RUN_Y
+    for block, net, cap, size, x_cap in ((Q2, "o1", CM, 2.66, CM_X), (STAGE2, "o2", COUT, 2.53, COUT_X)):
+        x = block.tap(net + side, y)
+        place(top, cap, x_cap - size / 2, y - size / 2)
+        via(x_cap - 0.95, y - 0.95, x_cap + 0.95, y + 0.95, "TopMetal1", "TopMetal2")
+        draw("TopMetal2", x - 0.95, y - 1.0, x_cap + 0.95, y + 1.0)
+        runs.append((net + side, "TopMetal2", x_cap - x))
+    trunk = STAGE2.trunks["b3" + side]
+    draw("Metal5", CM_X, y - 0.4, trunk + 0.4, y + 0.4)
+    via(trunk - 0.25, y - HALF_TRACK, trunk + 0.25, y + HALF_TRACK, "Metal4", "Metal5")
+    runs.append(("b3" + side, "Metal5", trunk - CM_X))
+    pad = COUT_X + 4.0
+    draw("Metal5", COUT_X, y - 0.6, pad + 1.9, y + 0.6)
+    via(pad, y - 1.0, pad + 1.9, y + 1.0, "Metal5", "TopMetal2")
+    draw("TopMetal2", pad, y - 1.0, RIGHT, y + 1.0)
+    label("out" + side, RIGHT - 1, y)
+    runs.append(("out" + side, "TopMetal2", RIGHT - pad))
 
 
 # ----------------------------------------------------------------------
 # Mirrors and their bias risers
 # ----------------------------------------------------------------------
-# Each mirror sits on the axis beside the pair it feeds. Its bb riser
-# climbs on TopMetal1 past the stage column to a strap on either edge,
-# because bb1 and bb3 are single nets labelled on both edges.
+# Each mirror sits on the axis beside the pair it feeds, under plates.
+# Its bb pin climbs to a TopMetal1 riser in a strap lane that crosses the
+# axis, because bb1 and bb3 are single nets labelled on both edges.
 MIRROR1, MIRROR1_PINS = mirror("snola_mirror1", 4, 4.29)
 MIRROR3, MIRROR3_PINS = mirror("snola_mirror3", 5, 3.88)
 mirror_y = -BLOCK_H / 2
+BB_FOOT = EXIT + 6.0
 
-for cell, pins, x, bb, iref in ((MIRROR1, MIRROR1_PINS, MIRROR1_X, "bb1", "iref1"),
-                                (MIRROR3, MIRROR3_PINS, MIRROR3_X, "bb3", "iref3")):
+for cell, pins, x, bb, riser, iref, iref_edge in (
+        (MIRROR1, MIRROR1_PINS, MIRROR1_X, "bb1", BB1_X, "iref1", LEFT),
+        (MIRROR3, MIRROR3_PINS, MIRROR3_X, "bb3", STAGE2_X, "iref3", RIGHT)):
     place(top, cell, x, mirror_y)
 
-    # bb riser to both straps
     pin = pins["bb"].moved(pya.DVector(x, mirror_y))
-    riser = STRAP_X[bb]
-    draw("Metal3", pin.left, pin.bottom, pin.right, BB_Y + 0.4)
-    via(pin.left, BB_Y - 0.4, pin.right, BB_Y + 0.4, "Metal3", "Metal4")
-    draw("Metal4", pin.left, BB_Y - 0.4, riser + 1, BB_Y + 0.4)
-    via(riser - 1, BB_Y - 0.82, riser + 1, BB_Y + 0.82, "Metal4", "TopMetal1")
-    level = LEVELS[Q1]["c1p"] if bb == "bb1" else LEVELS[STAGE2]["b3p"]
-    draw("TopMetal1", riser - 1, -level - 1.2, riser + 1, level + 1.2)
+    metal = "Metal4" if bb == "bb1" else "Metal5"
+    via(pin.left, BB_Y - 0.4, pin.right, BB_Y + 0.4, "Metal3", metal)
+    draw(metal, min(pin.left, riser), BB_Y - 0.4, max(pin.right, riser), BB_Y + 0.4)
+    via(riser - 0.95, BB_Y - 0.95, riser + 0.95, BB_Y + 0.95, metal, "TopMetal1")
+    draw("TopMetal1", riser - 1.0, -BB_FOOT - 1.0, riser + 1.0, BB_FOOT + 1.0)
+    runs.append((bb, metal, abs(riser - pin.center().x)))
     for sign, edge in ((1, TOP), (-1, BOTTOM)):
-        via(riser - STRAP_W / 2, sign * level - 1.2, riser + STRAP_W / 2, sign * level + 1.2,
+        via(riser - STRAP_W / 2, sign * BB_FOOT - 1.0, riser + STRAP_W / 2, sign * BB_FOOT + 1.0,
             "TopMetal1", "TopMetal2")
-        strap(bb, riser, sign * level, edge)
+        strap(bb, riser, sign * BB_FOOT, edge)
 
-    # iref on Metal5 to the nearer side edge
+    # iref on Metal5 to the side edge
     pin = pins["iref"].moved(pya.DVector(x, mirror_y))
     draw("Metal3", pin.left, pin.bottom, pin.right, IREF_Y + 0.4)
     via(pin.left, IREF_Y - 0.4, pin.right, IREF_Y + 0.4, "Metal3", "Metal5")
-    if iref == "iref1":
-        draw("Metal5", LEFT, IREF_Y - 0.4, pin.right, IREF_Y + 0.4)
-        via(LEFT, IREF_Y - 1.2, LEFT + 4, IREF_Y + 1.2, "Metal5", "TopMetal2")
-        label(iref, LEFT + 1, IREF_Y)
-    else:
-        draw("Metal5", pin.left, IREF_Y - 0.4, RIGHT, IREF_Y + 0.4)
-        via(RIGHT - 4, IREF_Y - 1.2, RIGHT, IREF_Y + 1.2, "Metal5", "TopMetal2")
-        label(iref, RIGHT - 1, IREF_Y)
-
-    # ground bar on to the neighbouring spines
-    bar = pins["gnd"].moved(pya.DVector(x, mirror_y))
-    draw("Metal1", bar.left - 1.5, bar.bottom, bar.right + 1.5, bar.top)
+    draw("Metal5", min(iref_edge, pin.left), IREF_Y - 0.4, max(iref_edge, pin.right), IREF_Y + 0.4)
+    pad = iref_edge if iref_edge == LEFT else iref_edge - 2.0
+    draw("Metal5", pad, IREF_Y - 3.5, pad + 2.0, IREF_Y + 0.4)
+    via(pad, IREF_Y - 3.5, pad + 2.0, IREF_Y - 1.13, "Metal5", "TopMetal2")
+    label(iref, pad + 1.0, IREF_Y - 2.3)
 
 
 # ----------------------------------------------------------------------
 # Plate pairs, rails and feed resistors
 # ----------------------------------------------------------------------
-# One pair a side for each of cb1, v1, cb2 and v2, its PLUS bar on the
-# edge under the label. A TopMetal2 rail joins the two sides across the
-# core down the pairs' shared ring columns, and the rsil feed lands on the
-# rail below the n-side devices.
+# The cb pairs turn their PLUS landing to the axis, next to the base pad
+# of their stage, and a TopMetal1 rail at the landing's near end joins
+# the two sides. The v pairs keep the landing on the edge and join down
+# their shared ring column. Each rsil feed sits on its rail.
 PAIR, PAIR_PINS = plate_pair("snola_plate_pair")
 CB_FEED, CB_FEED_PINS = feed_resistor("snola_feed_cb", 1.0, 1.57)
 V_FEED, V_FEED_PINS = feed_resistor("snola_feed_v", 8.0, 2.14)
 half = PAIR_PINS["half"]
-rail = 3.0
+landing = PAIR_PINS["plus_top"]
 
-for x, net, feed, pins, supply, supply_y in ((PAIR_CB1, "cb1", CB_FEED, CB_FEED_PINS, "vb2", VB2_Y),
-                                            (PAIR_V1, "v1", V_FEED, V_FEED_PINS, "vcc", VCC_Y),
-                                            (PAIR_CB2, "cb2", CB_FEED, CB_FEED_PINS, "vb2", VB2_Y),
-                                            (PAIR_V2, "v2", V_FEED, V_FEED_PINS, "vcc", VCC_Y)):
-    place(top, PAIR, x, PLATE_Y)
-    place(top, PAIR, x, -PLATE_Y, pya.DTrans.M0)
-    ring_low = PLATE_Y - RING_BOX
-    draw("TopMetal2", x - rail, -ring_low - 2, x + rail, ring_low + 2)
+for x, net, base in ((CB1_X, "cb1", Q2), (CB2_X, "cb2", STAGE2)):
+    place(top, PAIR, x, TOP - RING_BOX, pya.DTrans.M0)
+    place(top, PAIR, x, BOTTOM + RING_BOX)
+    rail = x + landing.left
+    low_edge = RING_EDGE
+    draw("TopMetal1", rail, -low_edge - 0.5, rail + STRAP_W, low_edge + 0.5)
+    for sign in (1, -1):
+        base_x, base_y = EXITS[base.trunks and f"{'b2' if net == 'cb1' else 'b4'}{'p' if sign > 0 else 'n'}"]
+        label(net, rail + 0.5, sign * (low_edge + 0.6))
+
+    # feed, low head on the rail, high head down to vb2
+    width = CB_FEED_PINS["low"].width() + 0.04
+    fx = rail + STRAP_W / 2 - width / 2
+    fy = -6.0
+    place(top, CB_FEED, fx, fy, pya.DTrans.M0)
+    low = CB_FEED_PINS["low"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
+    high = CB_FEED_PINS["high"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
+    centre = low.center()
+    via(centre.x - 0.95, centre.y - 0.95, centre.x + 0.95, centre.y + 0.95, "Metal2", "TopMetal1")
+    draw("Metal2", high.left, -SUPPLY_Y - 0.4, high.right, high.center().y)
+    place(top, TAP, fx + width + 1.0, fy - 2.0)
+
+for x, net, feed_x, jog in ((V1_X, "v1", LEFT + 1.0, True), (V2_X, "v2", V2_X - 2.0, False)):
+    place(top, PAIR, x, RING_EDGE + RING_BOX)
+    place(top, PAIR, x, -RING_EDGE - RING_BOX, pya.DTrans.M0)
+    draw("TopMetal1", x - 2.0, -RING_EDGE - 0.5, x + 2.0, RING_EDGE + 0.5)
     label(net, x - 15.5, TOP - 1)
     label(net, x - 15.5, BOTTOM + 1)
 
-    # feed, low head on the rail, high head up to the supply line
-    width = pins["low"].width() + 0.04
-    fx = x - width / 2
-    place(top, feed, fx, FEED_Y)
-    low = pins["low"].moved(pya.DVector(fx, FEED_Y))
-    high = pins["high"].moved(pya.DVector(fx, FEED_Y))
-    via(x - 1.5, low.top - 3.0, x + 1.5, low.top, "Metal2", "TopMetal2")
-    draw("Metal2", high.left, high.center().y, high.right, supply_y)
-    via(x - 0.4, supply_y - 0.4, x + 0.4, supply_y + 0.4, "Metal2", "Metal4")
-    place(top, TAP, x + width / 2 + 1.0, FEED_Y)
-    draw("Metal1", x + width / 2 + 1.14, -ring_low - 0.5, x + width / 2 + 1.64, FEED_Y + 0.69)
+    # feed, high head up to vcc, low head to the rail on TopMetal1
+    fy = -1.0
+    place(top, V_FEED, feed_x, fy)
+    low = V_FEED_PINS["low"].moved(pya.DVector(feed_x, fy))
+    high = V_FEED_PINS["high"].moved(pya.DVector(feed_x, fy))
+    via(low.left + 1.0, low.bottom - 0.8, low.left + 5.0, low.top, "Metal2", "TopMetal1")
+    draw("TopMetal1", min(low.left + 1.0, x - 2.0), low.bottom - 0.8, max(low.left + 5.0, x + 2.0), low.top)
+    draw("Metal2", high.left, high.bottom, high.right, SUPPLY_Y + 0.4)
+    place(top, TAP, feed_x + 9.0, fy)
 
-# supply lines from the right edge
-# vcc steps down past the outn pad before it reaches the edge.
-VCC_PAD_Y = -22.3
-draw("Metal4", PAIR_CB1 - 0.4, VB2_Y - 0.4, RIGHT, VB2_Y + 0.4)
-draw("Metal4", PAIR_V1 - 0.4, VCC_Y - 0.4, RIGHT - 4.6, VCC_Y + 0.4)
-draw("Metal4", RIGHT - 5.4, VCC_PAD_Y - 0.4, RIGHT - 4.6, VCC_Y + 0.4)
-draw("Metal4", RIGHT - 5.4, VCC_PAD_Y - 0.4, RIGHT, VCC_PAD_Y + 0.4)
-for net, y in (("vb2", VB2_Y), ("vcc", VCC_PAD_Y)):
-    via(RIGHT - 4, y - 1.2, RIGHT, y + 1.2, "Metal4", "TopMetal2")
-    label(net, RIGHT - 1, y)
-
-# ring bars of neighbouring pairs joined
-for left, right in ((PAIR_CB1, PAIR_V1), (PAIR_CB2, PAIR_V2)):
-    for sign in (1, -1):
-        draw("Metal1", left + half - 1.0, sign * (PLATE_Y - RING_OUTER),
-             right - half + 1.0, sign * (PLATE_Y - RING_INNER))
+# supply lines
+draw("Metal2", LEFT + 1.0, SUPPLY_Y - 0.4, RIGHT - 0.5, SUPPLY_Y + 0.4)
+draw("Metal2", CB1_X + landing.left, -SUPPLY_Y - 0.4, RIGHT - 0.5, -SUPPLY_Y + 0.4)
+VCC_PAD = 17.0
+draw("Metal2", RIGHT - 1.5, SUPPLY_Y - 0.4, RIGHT - 0.5, VCC_PAD + 1.2)
+via(RIGHT - 2.0, VCC_PAD - 1.2, RIGHT, VCC_PAD + 1.2, "Metal2", "TopMetal2")
+label("vcc", RIGHT - 1, VCC_PAD)
+draw("Metal2", RIGHT - 1.5, -VCC_PAD - 1.2, RIGHT - 0.5, -SUPPLY_Y + 0.4)
+via(RIGHT - 2.0, -VCC_PAD - 1.2, RIGHT, -VCC_PAD + 1.2, "Metal2", "TopMetal2")
+label("vb2", RIGHT - 1, -VCC_PAD)
 
 
 # ----------------------------------------------------------------------
 # Ground
 # ----------------------------------------------------------------------
-# Spines under a plate pair climb into its ring. The mesh reaches
-# TopMetal2 at the left edge beside mirror 1 and at the right edge on the
-# v2 ring.
-for column in (Q1, Q2, STAGE2):
-    for spine in column.spine:
-        if PAIR_CB1 - half < spine < PAIR_V2 + half:
-            draw("Metal1", spine - 0.3, -(PLATE_Y - RING_INNER), spine + 0.3, PLATE_Y - RING_INNER)
+# The rings and the ties share the substrate. The labels sit on the v1
+# ring at the left edge and the v2 ring at the right edge.
+ring_y = RING_EDGE + RING_BOX - RING_OUTER
+draw("Metal1", LEFT, ring_y, V1_X - half + 1.0, ring_y + 2.0)
+via(LEFT, ring_y, LEFT + 2.0, ring_y + 2.0, "Metal1", "TopMetal2")
+label("gnd", LEFT + 1, ring_y + 1.0)
+draw("Metal1", V2_X + half - 1.0, ring_y, RIGHT - 3.0, ring_y + 2.0)
 
-draw("Metal1", LEFT, mirror_y - 2.6, LEFT + 4, mirror_y + 1.0)
-via(LEFT, mirror_y - 3.1, LEFT + 4, mirror_y - 0.5, "Metal1", "TopMetal2")
-label("gnd", LEFT + 1, mirror_y - 1.8)
-ring_x = PAIR_V2 + half - 0.03
-via(ring_x - 2, PLATE_Y - RING_OUTER, ring_x, PLATE_Y - RING_INNER, "Metal1", "TopMetal2")
-draw("TopMetal2", ring_x - 2, PLATE_Y - RING_OUTER, RIGHT, PLATE_Y - RING_INNER)
-label("gnd", RIGHT - 1, PLATE_Y - RING_OUTER + 1)
+# mirror ground bars down to the rings, and the rings of each end joined
+bar_y = mirror_y + GND_TOP
+draw("Metal1", MIRROR1_X - 1.8, -ring_y - 0.7, MIRROR1_X - 0.5, ring_y + 0.7)
+draw("Metal1", MIRROR1_X - 1.8, mirror_y, MIRROR1_X + 1.0, bar_y)
+draw("Metal1", V2_X + half - 1.5, -ring_y - 0.7, V2_X + half - 0.5, ring_y + 0.7)
+for x in (V2_X - half + 1.0, CB2_X + 6.0):
+    draw("Metal1", x, -ring_y - 0.7, x + 2.0, bar_y)
+via(RIGHT - 5.0, ring_y, RIGHT - 3.0, ring_y + 2.0, "Metal1", "TopMetal2")
+draw("TopMetal2", RIGHT - 5.0, ring_y, RIGHT, ring_y + 2.0)
+label("gnd", RIGHT - 1, ring_y + 1.0)
 
 
 # ----------------------------------------------------------------------
@@ -738,33 +729,32 @@ for net, foot, edge, x in straps:
 # ----------------------------------------------------------------------
 # Strap table and output
 # ----------------------------------------------------------------------
-# A strap runs from the centre of its foot stack, where the net leaves
-# its device cluster or plate, to the edge. The plate rails v1 and v2 are
-# labelled on the plate landing itself. The common-base bases have no
-# strap, so their whole path from the farthest base to the label is given.
+# A strap runs from the centre of its exit stack, where the net leaves its
+# block or plate, to the edge. The plate rails v1 and v2 are labelled on
+# the plate landing itself. The common-base bases end on a pad, so their
+# whole path from the farthest base to the label is given.
 box = top.dbbox()
 print(f"core bounding box {box}, {box.width():.1f} x {box.height():.1f} um")
 print()
 print(f"{'strap':8s} {'x um':>8s} {'foot y um':>10s} {'drawn um':>9s} {'planned um':>11s}")
 planned = {"e1": 10.0, "e3": 10.0}
-rows = [(net, x, foot, abs(edge - foot)) for net, foot, edge, x in straps
-        if net[:2] not in ("b2", "b4")]
-rows += [(net, PAIR_V1 if net == "v1" else PAIR_V2, edge, 0.0)
+rows = [(net, x, foot, abs(edge - foot)) for net, foot, edge, x in straps]
+rows += [(net, V1_X if net == "v1" else V2_X, edge, 0.0)
          for net in ("v1", "v2") for edge in (TOP, BOTTOM)]
 for net, x, foot, length in sorted(rows, key=lambda row: (row[2] < 0, row[1])):
     print(f"{net:8s} {x:8.2f} {foot:10.2f} {length:9.2f} {planned.get(net[:2], 15.0):11.2f}")
 
 print()
-print(f"{'base':8s} {'bus um':>8s} {'across um':>10s} {'to edge um':>11s} {'total um':>9s}")
-for column, net in ((Q2, "b2"), (STAGE2, "b4")):
+print(f"{'base':8s} {'tracks um':>10s} {'trunk um':>9s} {'total um':>9s}")
+for block, net in ((Q2, "b2"), (STAGE2, "b4")):
     for side in "pn":
-        sign = 1 if side == "p" else -1
-        level = LEVELS[column][net + side]
-        low, high = column.reach[net + side]
-        bus = level - low if side == "p" else high + level
-        across = abs(STRAP_X[net] - column.bus[net + side])
-        to_edge = TOP - level
-        print(f"{net + side:8s} {bus:8.2f} {across:10.2f} {to_edge:11.2f} {bus + across + to_edge:9.2f}")
+        name = net + side
+        trunk = block.trunks[name]
+        entries = [(y, left, right) for y, items in block.levels.items()
+                   for other, left, right in items if other == name]
+        tracks = max(right - left - 0.5 for _, left, right in entries)
+        far = max(abs(y - EXITS[name][1]) for y, _, _ in entries)
+        print(f"{name:8s} {tracks:10.2f} {far:9.2f} {tracks + far:9.2f}")
 
 print()
 print("side runs inside the core, without inductance in the extraction")
