@@ -343,7 +343,7 @@ LANE      = 8.0         # strap pitch over a 3 x 3 block
 RUN_Y     = 4.0         # interstage and output runs
 BB_Y      = 9.2         # bias riser from a mirror to its strap lane
 IREF_Y    = 10.735       # iref lines on Metal5 to the side edges
-SUPPLY_Y  = 10.8        # vcc (above) and vb2 (below) on Metal2
+SUPPLY_Y  = 11.145       # vcc (above) and vb2 (below) on Metal2
 FEED_W    = 0.4
 
 V1_X      = 24.0        # plate pair centres
@@ -351,11 +351,12 @@ MIRROR1_X = 13.0
 CIN_X     = 48.5
 BB1_X     = 75.5
 Q1_X      = 89.5
-Q2_X      = Q1_X + 22.0
-CB1_X     = Q2_X + 28.5
+Q2_X      = Q1_X + 24.0
+CB1_X     = Q2_X + 29.0
 CM_X      = CB1_X - 6.0
-STAGE2_X  = CB1_X + 37.1
-CB2_X     = STAGE2_X + 33.0
+STAGE2_X  = CB1_X + 44.0
+BB3_X     = STAGE2_X - 19.0
+CB2_X     = STAGE2_X + 32.0
 MIRROR3_X = CB2_X - 10.6
 COUT_X    = CB2_X - 8.0
 V2_X      = MIRROR3_X + 64.5
@@ -381,8 +382,8 @@ def strap(net, x, foot, edge):
 # inner tracks and the n devices the outer ones, so the two sides never
 # share a track. p trunks leave the block upward and n trunks downward,
 # one um apart, and climb to TopMetal2 at the block edge.
-TRACKS = {"p": {"c": 2.0, "b": -2.0, "e": -0.35},
-          "n": {"c": 2.8, "b": -2.8, "e": 0.35}}
+TRACKS = {"p": {"c": 1.6, "b": -1.6, "e": -0.5},
+          "n": {"c": 3.2, "b": -3.2, "e": 0.5}}
 HALF_TRACK = 0.21
 
 
@@ -467,12 +468,13 @@ def stage1(prefix, c, b, e):
     return devices
 
 
-# The trunks sit under their strap lanes. c1 and x1 take the facing
-# edges of Q1 and Q2, and b2 the edge next to the cb1 plate pair.
+# The trunks sit under their strap lanes, p and n of a net 4 um apart.
+# c1 and x1 take the facing edges of Q1 and Q2, and b2 the edge next to
+# the cb1 plate pair.
 Q1 = Block(Q1_X, stage1("q1", "c1", "b1", "e1"),
-           {"b1p": -LANE, "b1n": 1 - LANE, "e1p": 0, "e1n": 1, "c1p": LANE, "c1n": LANE + 1})
+           {"b1p": -10, "b1n": -6, "e1p": -2, "e1n": 2, "c1p": 6, "c1n": 10})
 Q2 = Block(Q2_X, stage1("q2", "o1", "b2", "x1"),
-           {"x1p": -LANE, "x1n": 1 - LANE, "o1p": 0, "o1n": 1, "b2p": LANE, "b2n": LANE + 1})
+           {"x1p": -10, "x1n": -6, "o1p": -2, "o1n": 2, "b2p": 6, "b2n": 10})
 
 # Q3 and Q4: one cross-quad each in two rows, Q3 left and Q4 right next to
 # the cb2 plate pair. m2 joins Q3 collectors to Q4 emitters in the block.
@@ -486,8 +488,8 @@ for name, column, row, side, pair in STAGE2_CELLS:
     stage2_devices.append((name, (column - 1.5) * PX, row * PY / 2, side,
                            tuple(net + side for net in nets)))
 STAGE2 = Block(STAGE2_X, stage2_devices,
-               {"e3p": -13, "e3n": -12, "b3p": -7, "b3n": -6, "m2p": -1.5, "m2n": 1.5,
-                "o2p": 6.5, "o2n": 7.5, "b4p": 12, "b4n": 13})
+               {"e3p": -12, "e3n": -8, "b3p": -4, "b3n": 0, "m2p": -2, "m2n": 2,
+                "o2p": 4, "o2n": 8, "b4p": 11, "b4n": 13})
 
 # pSD over the free cells and tie rows, so the device rings leave no notch
 PSD = layout.layer(14, 0)
@@ -606,7 +608,7 @@ BB_FOOT = EXIT + 6.0
 
 for cell, pins, x, bb, riser, iref, iref_edge in (
         (MIRROR1, MIRROR1_PINS, MIRROR1_X, "bb1", BB1_X, "iref1", LEFT),
-        (MIRROR3, MIRROR3_PINS, MIRROR3_X, "bb3", STAGE2_X, "iref3", RIGHT)):
+        (MIRROR3, MIRROR3_PINS, MIRROR3_X, "bb3", BB3_X, "iref3", RIGHT)):
     place(top, cell, x, mirror_y)
 
     pin = pins["bb"].moved(pya.DVector(x, mirror_y))
