@@ -382,8 +382,8 @@ def strap(net, x, foot, edge):
 # inner tracks and the n devices the outer ones, so the two sides never
 # share a track. p trunks leave the block upward and n trunks downward,
 # one um apart, and climb to TopMetal2 at the block edge.
-TRACKS = {"p": {"c": 1.6, "b": -1.6, "e": -0.5},
-          "n": {"c": 3.2, "b": -3.2, "e": 0.5}}
+TRACKS = {"p": {"c": 1.45, "b": -1.45, "e": -0.5},
+          "n": {"c": 2.85, "b": -2.86, "e": 0.5}}
 HALF_TRACK = 0.21
 
 
@@ -426,17 +426,18 @@ class Block:
             ys = [y for y, entries in self.levels.items() for entry in entries if entry[0] == net]
             low, high = min(ys) - HALF_TRACK, max(ys) + HALF_TRACK
             if net[-1] == "p" and net[:2] != "m2":
-                high = EXIT + 1.0
+                high = EXIT + 1.0 + HALF_TRACK
             elif net[-1] == "n" and net[:2] != "m2":
-                low = -EXIT - 1.0
+                low = -EXIT - 1.0 - HALF_TRACK
             draw("Metal4", trunk - 0.25, low, trunk + 0.25, high)
 
-    def exit(self, net, width=2.0):
+    def exit(self, net):
         """Stack from the trunk top to TopMetal2 at the block edge, returns its centre."""
         x = self.trunks[net]
-        sign = 1 if net[-1] == "p" else -1
-        via(x - width / 2, sign * EXIT, x + width / 2, sign * (EXIT + 2.0), "Metal4", "TopMetal2")
-        return x, sign * (EXIT + 1.0)
+        y = EXIT + 1.0 if net[-1] == "p" else -EXIT - 1.0
+        via(x - 0.25, y - HALF_TRACK, x + 0.25, y + HALF_TRACK, "Metal4", "Metal5")
+        via(x - 1.0, y - 1.0, x + 1.0, y + 1.0, "Metal5", "TopMetal2")
+        return x, y
 
     def tap(self, net, y):
         """Trunk up to TopMetal2 between the rows, kept to the trunk width on Metal4."""
@@ -515,7 +516,7 @@ EXITS = {}
 for block, nets in ((Q1, ("e1", "c1")), (Q2, ("x1", "o1")), (STAGE2, ("e3", "b3", "o2"))):
     for net in nets:
         for side, edge in (("p", TOP), ("n", BOTTOM)):
-            x, y = block.exit(net + side, STRAP_W)
+            x, y = block.exit(net + side)
             EXITS[net + side] = (x, y)
             strap(net + side, x, y, edge)
 
