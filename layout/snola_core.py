@@ -352,13 +352,14 @@ CIN_X     = 48.5
 BB1_X     = 75.5
 Q1_X      = 89.5
 Q2_X      = Q1_X + 24.0
-CB1_X     = Q2_X + 29.0
-CM_X      = CB1_X - 6.0
-STAGE2_X  = CB1_X + 44.0
-BB3_X     = STAGE2_X - 19.0
-CB2_X     = STAGE2_X + 32.0
-MIRROR3_X = CB2_X - 10.6
-COUT_X    = CB2_X - 8.0
+CB1_X     = Q2_X + 29.0     # p pair, the n pair sits CB_SHIFT further right
+CB_SHIFT  = 0.0
+BB3_X     = CB1_X + 20.6     # over the ring of the cb1 pairs
+STAGE2_X  = CB1_X + 39.6
+CM_X      = Q2_X + 21.0
+CB2_X     = STAGE2_X + 30.0
+MIRROR3_X = CB2_X + CB_SHIFT - 10.6
+COUT_X    = CB2_X + CB_SHIFT - 8.0
 V2_X      = MIRROR3_X + 64.5
 RIGHT     = V2_X + 25.2
 
@@ -489,8 +490,8 @@ for name, column, row, side, pair in STAGE2_CELLS:
     stage2_devices.append((name, (column - 1.5) * PX, row * PY / 2, side,
                            tuple(net + side for net in nets)))
 STAGE2 = Block(STAGE2_X, stage2_devices,
-               {"e3p": -12, "e3n": -8, "b3p": -4, "b3n": 0, "m2p": -2, "m2n": 2,
-                "o2p": 4, "o2n": 8, "b4p": 11, "b4n": 13})
+               {"e3p": -13, "e3n": -9, "b3p": -5, "b3n": -1, "m2p": -2.5, "m2n": 1,
+                "o2p": 3, "o2n": 6, "b4p": 10, "b4n": 11})
 
 # pSD over the free cells and tie rows, so the device rings leave no notch
 PSD = layout.layer(14, 0)
@@ -554,7 +555,7 @@ for side in "pn":
 
     # strap off the top plate
     foot = outer - sign * 3.0
-    x = CIN_X + 19.0
+    x = CIN_X + 11.5
     via(x - 2, foot - 1.2, x + 2, foot + 1.2, "TopMetal1", "TopMetal2")
     strap("b1" + side, x, foot, edge)
 
@@ -650,13 +651,11 @@ landing = PAIR_PINS["plus_top"]
 
 for x, net, base in ((CB1_X, "cb1", Q2), (CB2_X, "cb2", STAGE2)):
     place(top, PAIR, x, TOP - RING_BOX, pya.DTrans.M0)
-    place(top, PAIR, x, BOTTOM + RING_BOX)
-    rail = x + landing.left
-    low_edge = RING_EDGE
-    draw("TopMetal1", rail, -low_edge - 0.5, rail + STRAP_W, low_edge + 0.5)
-    for sign in (1, -1):
-        base_x, base_y = EXITS[base.trunks and f"{'b2' if net == 'cb1' else 'b4'}{'p' if sign > 0 else 'n'}"]
-        label(net, rail + 0.5, sign * (low_edge + 0.6))
+    place(top, PAIR, x + CB_SHIFT, BOTTOM + RING_BOX)
+    rail = x + CB_SHIFT + landing.left
+    draw("TopMetal1", rail, -RING_EDGE - 0.5, rail + STRAP_W, RING_EDGE + 0.5)
+    label(net, x + landing.left + 0.6, RING_EDGE + 0.6)
+    label(net, rail + 0.6, -RING_EDGE - 0.6)
 
     # feed, low head on the rail, high head down to vb2
     width = CB_FEED_PINS["low"].width() + 0.04
@@ -689,7 +688,7 @@ for x, net, feed_x, jog in ((V1_X, "v1", LEFT + 1.0, True), (V2_X, "v2", V2_X - 
 
 # supply lines
 draw("Metal2", LEFT + 1.0, SUPPLY_Y - 0.4, RIGHT - 0.5, SUPPLY_Y + 0.4)
-draw("Metal2", CB1_X + landing.left, -SUPPLY_Y - 0.4, RIGHT - 0.5, -SUPPLY_Y + 0.4)
+draw("Metal2", CB1_X + CB_SHIFT + landing.left, -SUPPLY_Y - 0.4, RIGHT - 0.5, -SUPPLY_Y + 0.4)
 VCC_PAD = 17.0
 draw("Metal2", RIGHT - 1.5, SUPPLY_Y - 0.4, RIGHT - 0.5, VCC_PAD + 1.2)
 via(RIGHT - 2.0, VCC_PAD - 1.2, RIGHT, VCC_PAD + 1.2, "Metal2", "TopMetal2")
@@ -715,7 +714,7 @@ bar_y = mirror_y + GND_TOP
 draw("Metal1", MIRROR1_X - 1.8, -ring_y - 0.7, MIRROR1_X - 0.5, ring_y + 0.7)
 draw("Metal1", MIRROR1_X - 1.8, mirror_y, MIRROR1_X + 1.0, bar_y)
 draw("Metal1", V2_X + half - 1.5, -ring_y - 0.7, V2_X + half - 0.5, ring_y + 0.7)
-for x in (V2_X - half + 1.0, CB2_X + 6.0):
+for x in (V2_X - half + 1.0, CB2_X + CB_SHIFT + 6.0):
     draw("Metal1", x, -ring_y - 0.7, x + 2.0, bar_y)
 via(RIGHT - 5.0, ring_y, RIGHT - 3.0, ring_y + 2.0, "Metal1", "TopMetal2")
 draw("TopMetal2", RIGHT - 5.0, ring_y, RIGHT, ring_y + 2.0)
