@@ -345,12 +345,13 @@ BB_Y      = 9.2         # bias riser from a mirror to its strap lane
 IREF_Y    = 10.735       # iref lines on Metal5 to the side edges
 SUPPLY_Y  = 11.145       # vcc (above) and vb2 (below) on Metal2
 FEED_W    = 0.4
+EDGE_STACK = 4.7       # left-edge stacks, clear of the bb1 riser
 
-V1_X      = 24.0        # plate pair centres
-MIRROR1_X = 13.0
-CIN_X     = 48.5
-BB1_X     = 75.5
-Q1_X      = 89.5
+BB1_X     = 2.0         # bb1 riser and straps on the left edge
+V1_X      = 28.0        # plate pair centres
+MIRROR1_X = 16.0
+CIN_X     = 51.5
+Q1_X      = 87.5
 Q2_X      = Q1_X + 24.0
 CB1_X     = Q2_X + 29.0     # p pair, the n pair sits CB_SHIFT further right
 CB_SHIFT  = 0.0
@@ -561,7 +562,7 @@ for side in "pn":
 
     # Q1 bases over to the top plate
     x, y = Q1.exit("b1" + side)
-    pad_x = CIN_X + 19.0
+    pad_x = CIN_X + 20.5
     pad_y = inner + sign * 1.2
     via(pad_x - 2, pad_y - 1.0, pad_x + 2, pad_y + 1.0, "TopMetal1", "TopMetal2")
     draw("TopMetal2", pad_x - 2, min(pad_y, y) - 1.0, x + 1.0, max(pad_y, y) + 1.0)
@@ -629,11 +630,14 @@ for cell, pins, x, bb, riser, iref, iref_edge in (
     pin = pins["iref"].moved(pya.DVector(x, mirror_y))
     draw("Metal3", pin.left, pin.bottom, pin.right, IREF_Y + 0.4)
     via(pin.left, IREF_Y - 0.4, pin.right, IREF_Y + 0.4, "Metal3", "Metal5")
-    draw("Metal5", min(iref_edge, pin.left), IREF_Y - 0.4, max(iref_edge, pin.right), IREF_Y + 0.4)
-    pad = iref_edge if iref_edge == LEFT else iref_edge - 2.0
-    draw("Metal5", pad, IREF_Y - 3.5, pad + 2.0, IREF_Y + 0.4)
-    via(pad, IREF_Y - 3.5, pad + 2.0, IREF_Y - 1.13, "Metal5", "TopMetal2")
-    label(iref, pad + 1.0, IREF_Y - 2.3)
+    # The iref1 stack stands clear of the bb1 riser, and its TopMetal2
+    # reaches the edge over the riser.
+    pad = iref_edge + EDGE_STACK if iref_edge == LEFT else iref_edge - 2.0
+    draw("Metal5", min(pad, pin.left), IREF_Y - 0.4, max(pad + 2.0, pin.right), IREF_Y + 0.4)
+    draw("Metal5", pad, IREF_Y - 3.7, pad + 2.0, IREF_Y + 0.4)
+    via(pad, IREF_Y - 3.7, pad + 2.0, IREF_Y - 1.5, "Metal5", "TopMetal2")
+    draw("TopMetal2", min(pad, iref_edge), IREF_Y - 3.7, max(pad + 2.0, iref_edge), IREF_Y - 1.5)
+    label(iref, iref_edge + (1.0 if iref_edge == LEFT else -1.0), IREF_Y - 2.6)
 
 
 # ----------------------------------------------------------------------
@@ -669,7 +673,7 @@ for x, net, base in ((CB1_X, "cb1", Q2), (CB2_X, "cb2", STAGE2)):
     draw("Metal2", high.left, -SUPPLY_Y - 0.4, high.right, high.center().y)
     place(top, TAP, fx + width + 1.0, fy - 2.0)
 
-for x, net, feed_x, jog in ((V1_X, "v1", LEFT + 1.0, True), (V2_X, "v2", V2_X - 2.0, False)):
+for x, net, feed_x, jog in ((V1_X, "v1", LEFT + 5.0, True), (V2_X, "v2", V2_X - 2.0, False)):
     place(top, PAIR, x, RING_EDGE + RING_BOX)
     place(top, PAIR, x, -RING_EDGE - RING_BOX, pya.DTrans.M0)
     draw("TopMetal1", x - 2.0, -RING_EDGE - 0.5, x + 2.0, RING_EDGE + 0.5)
@@ -705,7 +709,8 @@ label("vb2", RIGHT - 1, -VCC_PAD)
 # ring at the left edge and the v2 ring at the right edge.
 ring_y = RING_EDGE + RING_BOX - RING_OUTER
 draw("Metal1", LEFT, ring_y, V1_X - half + 1.0, ring_y + 2.0)
-via(LEFT, ring_y, LEFT + 2.0, ring_y + 2.0, "Metal1", "TopMetal2")
+via(LEFT + EDGE_STACK, ring_y, LEFT + EDGE_STACK + 2.0, ring_y + 1.9, "Metal1", "TopMetal2")
+draw("TopMetal2", LEFT, ring_y - 0.1, LEFT + EDGE_STACK + 2.0, ring_y + 1.9)
 label("gnd", LEFT + 1, ring_y + 1.0)
 draw("Metal1", V2_X + half - 1.0, ring_y, RIGHT - 3.0, ring_y + 2.0)
 
