@@ -491,7 +491,7 @@ for name, column, row, side, pair in STAGE2_CELLS:
     stage2_devices.append((name, (column - 1.5) * PX, row * PY / 2, side,
                            tuple(net + side for net in nets)))
 STAGE2 = Block(STAGE2_X, stage2_devices,
-               {"e3p": -13, "e3n": -9, "b3p": -5, "b3n": -1, "m2p": -2.5, "m2n": 1,
+               {"b3p": -13, "b3n": -9, "e3p": -5, "e3n": -1, "m2p": -2.5, "m2n": 1,
                 "o2p": 3, "o2n": 6, "b4p": 10, "b4n": 11})
 
 # pSD over the free cells and tie rows, so the device rings leave no notch
