@@ -356,7 +356,7 @@ Q2_X      = Q1_X + 24.0
 CB1_X     = Q2_X + 29.0     # p pair, the n pair sits CB_SHIFT further right
 CB_SHIFT  = 0.0
 BB3_X     = CB1_X + 20.6     # over the ring of the cb1 pairs
-STAGE2_X  = CB1_X + 39.6
+STAGE2_X  = CB1_X + 41.6
 CM_X      = Q2_X + 21.0
 CB2_X     = STAGE2_X + 30.0
 MIRROR3_X = CB2_X + CB_SHIFT - 10.6
@@ -477,7 +477,7 @@ def stage1(prefix, c, b, e):
 Q1 = Block(Q1_X, stage1("q1", "c1", "b1", "e1"),
            {"b1p": -10, "b1n": -6, "e1p": -2, "e1n": 2, "c1p": 6, "c1n": 10})
 Q2 = Block(Q2_X, stage1("q2", "o1", "b2", "x1"),
-           {"x1p": -10, "x1n": -6, "o1p": -2, "o1n": 2, "b2p": 6, "b2n": 10})
+           {"x1p": -10, "x1n": -6, "o1p": 0, "o1n": 3, "b2p": 6, "b2n": 10})
 
 # Q3 and Q4: one cross-quad each in two rows, Q3 left and Q4 right next to
 # the cb2 plate pair. m2 joins Q3 collectors to Q4 emitters in the block.
