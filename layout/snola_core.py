@@ -657,14 +657,17 @@ for x, net, base in ((CB1_X, "cb1", Q2), (CB2_X, "cb2", STAGE2)):
     place(top, PAIR, x, TOP - RING_BOX, pya.DTrans.M0)
     place(top, PAIR, x + CB_SHIFT, BOTTOM + RING_BOX)
     rail = x + CB_SHIFT + landing.left
-    draw("TopMetal1", rail, -RING_EDGE - 0.5, rail + STRAP_W, RING_EDGE + 0.5)
+    # The rail narrows where the o1 and o2 runs cross it.
+    draw("TopMetal1", rail, RUN_Y + 3.0, rail + STRAP_W, RING_EDGE + 0.5)
+    draw("TopMetal1", rail, -RING_EDGE - 0.5, rail + STRAP_W, -RUN_Y - 3.0)
+    draw("TopMetal1", rail + 1.0, -RUN_Y - 3.0, rail + 3.0, RUN_Y + 3.0)
     label(net, x + landing.left + 0.6, RING_EDGE + 0.6)
     label(net, rail + 0.6, -RING_EDGE - 0.6)
 
     # feed, low head on the rail, high head down to vb2
     width = CB_FEED_PINS["low"].width() + 0.04
     fx = rail + STRAP_W / 2 - width / 2
-    fy = -6.0
+    fy = -7.5
     place(top, CB_FEED, fx, fy, pya.DTrans.M0)
     low = CB_FEED_PINS["low"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
     high = CB_FEED_PINS["high"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
