@@ -355,13 +355,13 @@ Q1_X      = 87.5
 Q2_X      = Q1_X + 24.0
 CB1_X     = Q2_X + 29.0     # p pair, the n pair sits CB_SHIFT further right
 CB_SHIFT  = 0.0
-BB3_X     = CB1_X + 20.6     # over the ring of the cb1 pairs
-STAGE2_X  = CB1_X + 41.6
+STAGE2_X  = CB1_X + 37.7
 CM_X      = Q2_X + 21.0
 CB2_X     = STAGE2_X + 30.0
-MIRROR3_X = CB2_X + CB_SHIFT - 10.6
+BB3_X     = CB2_X + 20.6     # over the ring of the cb2 pairs
+MIRROR3_X = CB2_X + CB_SHIFT - 6.0
 COUT_X    = CB2_X + CB_SHIFT - 8.0
-V2_X      = MIRROR3_X + 64.5
+V2_X      = MIRROR3_X + 63.8
 RIGHT     = V2_X + 25.2
 
 straps = []             # (net, foot y, edge y, x) for the length table
