@@ -360,7 +360,7 @@ CM_X      = Q2_X + 21.0
 CB2_X     = STAGE2_X + 30.0
 BB3_X     = CB2_X + 20.6     # over the ring of the cb2 pairs
 MIRROR3_X = CB2_X + CB_SHIFT - 6.0
-COUT_X    = CB2_X + CB_SHIFT - 8.0
+COUT_X    = STAGE2_X + 11.0      # between the b4 pads and the cb2 rail
 V2_X      = MIRROR3_X + 63.8
 RIGHT     = V2_X + 25.2
 
@@ -475,7 +475,7 @@ def stage1(prefix, c, b, e):
 # c1 and x1 take the facing edges of Q1 and Q2, and b2 the edge next to
 # the cb1 plate pair.
 Q1 = Block(Q1_X, stage1("q1", "c1", "b1", "e1"),
-           {"b1p": -10, "b1n": -6, "e1p": -2, "e1n": 2, "c1p": 6, "c1n": 10})
+           {"b1p": -10, "b1n": -6, "e1p": -3, "e1n": 1, "c1p": 6, "c1n": 10})
 Q2 = Block(Q2_X, stage1("q2", "o1", "b2", "x1"),
            {"x1p": -10, "x1n": -6, "o1p": 0, "o1n": 3, "b2p": 6, "b2n": 10})
 
@@ -590,7 +590,8 @@ for side in "pn":
     draw("Metal5", CM_X, y - 0.4, trunk + 0.4, y + 0.4)
     via(trunk - 0.25, y - HALF_TRACK, trunk + 0.25, y + HALF_TRACK, "Metal4", "Metal5")
     runs.append(("b3" + side, "Metal5", trunk - CM_X))
-    pad = COUT_X + 4.0
+    # outp stays on Metal5 under the cb2 rail and climbs beyond it
+    pad = CB2_X + CB_SHIFT - (RING_OUTER + RING_INNER) / 2 - FEED_HIGH + STRAP_W + 2.0
     draw("Metal5", COUT_X, y - 0.6, pad + 1.9, y + 0.6)
     via(pad, y - 1.0, pad + 1.9, y + 1.0, "Metal5", "TopMetal2")
     draw("TopMetal2", pad, y - 1.0, RIGHT, y + 1.0)
