@@ -384,8 +384,8 @@ def strap(net, x, foot, edge):
 # inner tracks and the n devices the outer ones, so the two sides never
 # share a track. p trunks leave the block upward and n trunks downward,
 # one um apart, and climb to TopMetal2 at the block edge.
-TRACKS = {"p": {"c": 1.45, "b": -1.45, "e": -0.5},
-          "n": {"c": 2.85, "b": -2.86, "e": 0.5}}
+TRACKS = {"p": {"c": 1.65, "b": -1.65, "e": -0.45},
+          "n": {"c": 2.85, "b": -2.86, "e": 0.45}}
 HALF_TRACK = 0.21
 
 
