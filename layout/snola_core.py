@@ -329,40 +329,43 @@ def mirror(name, bars, rem_length):
 # Every stage pair is one compact block on the axis. Its nets leave the
 # block upward (p) or downward (n) on TopMetal2 at EXIT, so the straps
 # run straight to the edges. The plate pairs sit above and below the
-# mirrors and the interstage runs, whose band ends at RING_EDGE.
+# mirrors and the interstage runs, whose band ends at RING_EDGE. The
+# mirrors and Cin set that band, and with it the strap length.
 TOP       = 35.0
 BOTTOM    = -TOP
 RING_EDGE = TOP - PLATE - 2 * RING_BOX
 LEFT      = 0.0
 
-PX        = 6.7         # npn column pitch, the pSD of neighbours abut
-PY        = 7.11        # npn row pitch, the pSD of neighbours abut
-EXIT      = 10.7        # lower edge of a p exit stack
-STRAP_W   = 4.0
-LANE      = 8.0         # strap pitch over a 3 x 3 block
-RUN_Y     = 4.0         # interstage and output runs
-BB_Y      = 9.2         # bias riser from a mirror to its strap lane
-IREF_Y    = 10.735       # iref lines on Metal5 to the side edges
-SUPPLY_Y  = 11.145       # vcc (above) and vb2 (below) on Metal2
-FEED_W    = 0.4
-EDGE_STACK = 4.7       # left-edge stacks, clear of the bb1 riser
+PX         = 6.7        # npn column pitch, the pSD of neighbours abut
+PY         = 7.11       # npn row pitch, the pSD of neighbours abut
+EXIT       = 10.7       # lower edge of a p exit stack
+STRAP_W    = 4.0
+RUN_Y      = 4.0        # interstage, output and input runs
+BB_Y       = 9.2        # bias line from a mirror to its riser
+EDGE_STACK = 4.7        # left-edge stacks, clear of the bb1 riser
 
-BB1_X     = 2.0         # bb1 riser and straps on the left edge
-V1_X      = 28.0        # plate pair centres
-MIRROR1_X = 16.0
-CIN_X     = 51.5
-Q1_X      = 87.5
-Q2_X      = Q1_X + 24.0
-CB1_X     = Q2_X + 29.0     # p pair, the n pair sits CB_SHIFT further right
-CB_SHIFT  = 0.0
-STAGE2_X  = CB1_X + 37.7
-CM_X      = Q2_X + 11.0      # between the b2 pads and the cb1 rail
-CB2_X     = STAGE2_X + 30.0
-BB3_X     = CB2_X + 20.6     # over the ring of the cb2 pairs
-MIRROR3_X = CB2_X + CB_SHIFT - 6.0
-COUT_X    = STAGE2_X + 11.0      # between the b4 pads and the cb2 rail
-V2_X      = MIRROR3_X + 63.8
-RIGHT     = V2_X + 25.2
+# The iref lines run 0.6 um from the wide Metal5 of both the mirror
+# plate below and the ring ties above, which the wide-metal space rule
+# asks for. vcc and vb2 keep 0.225 um from the collector vias of the outer
+# block rows and from the ring ties.
+IREF_Y     = 10.735
+SUPPLY_Y   = 11.145
+
+BB1_X      = 2.0        # bb1 riser and straps on the left edge
+V1_X       = 28.0       # plate pair centres
+MIRROR1_X  = 16.0
+CIN_X      = 51.5
+Q1_X       = 87.5
+Q2_X       = Q1_X + 24.0
+CB1_X      = Q2_X + 29.0
+STAGE2_X   = CB1_X + 37.7
+CM_X       = Q2_X + 11.0   # between the b2 pads and the cb1 rail
+CB2_X      = STAGE2_X + 30.0
+BB3_X      = CB2_X + 20.6  # over the ring of the cb2 pairs
+MIRROR3_X  = CB2_X - 6.0
+COUT_X     = STAGE2_X + 11.0   # between the b4 pads and the cb2 rail
+V2_X       = MIRROR3_X + 63.8
+RIGHT      = V2_X + 25.2
 
 straps = []             # (net, foot y, edge y, x) for the length table
 runs = []               # (net, metal, um) of side runs inside the core
@@ -382,8 +385,9 @@ def strap(net, x, foot, edge):
 # base down) or Metal2 (emitter) to a Metal3 track of its own, which runs
 # along the row to the Metal4 trunk of its net. The p devices use the
 # inner tracks and the n devices the outer ones, so the two sides never
-# share a track. p trunks leave the block upward and n trunks downward,
-# one um apart, and climb to TopMetal2 at the block edge.
+# share a track. p trunks leave the block upward and n trunks downward
+# and climb to TopMetal2 at the block edge. Tracks of one level must not
+# meet, which pin() checks.
 TRACKS = {"p": {"c": 1.65, "b": -1.65, "e": -0.45},
           "n": {"c": 2.85, "b": -2.86, "e": 0.45}}
 HALF_TRACK = 0.21
@@ -471,9 +475,9 @@ def stage1(prefix, c, b, e):
     return devices
 
 
-# The trunks sit under their strap lanes, p and n of a net 4 um apart.
-# c1 and x1 take the facing edges of Q1 and Q2, and b2 the edge next to
-# the cb1 plate pair.
+# The trunks sit under their strap lanes, p and n of a net 3 to 4 um
+# apart. c1 and x1 take the facing edges of Q1 and Q2, and b2 the edge
+# next to the cb1 plate pair.
 Q1 = Block(Q1_X, stage1("q1", "c1", "b1", "e1"),
            {"b1p": -10, "b1n": -6, "e1p": -3, "e1n": 1, "c1p": 6, "c1n": 10})
 Q2 = Block(Q2_X, stage1("q2", "o1", "b2", "x1"),
@@ -492,7 +496,7 @@ for name, column, row, side, pair in STAGE2_CELLS:
                            tuple(net + side for net in nets)))
 STAGE2 = Block(STAGE2_X, stage2_devices,
                {"b3p": -13, "b3n": -9, "e3p": -5, "e3n": -1, "m2p": -2.5, "m2n": 1,
-                "o2p": 3, "o2n": 6, "b4p": 10, "b4n": 11})
+                "o2p": 3, "o2n": 5.7, "b4p": 10, "b4n": 11})
 
 # pSD over the free cells and tie rows, so the device rings leave no notch
 PSD = layout.layer(14, 0)
@@ -504,7 +508,6 @@ for block in (Q1, Q2):
 for sign in (1, -1):
     edge = PY / 2 + 3.78 if sign > 0 else -PY / 2 - 3.33
     top.shapes(PSD).insert(rect(STAGE2.x - 2 * PX, edge, STAGE2.x + 2 * PX, sign * (PY / 2 + 4.3 + 0.5)))
-ties([Q1_X + i * PX for i, _ in GRID_FREE[:1]], [PY])
 for block in (Q1, Q2):
     for i, j in GRID_FREE:
         ties([block.x + i * PX], [j * PY])
@@ -546,9 +549,8 @@ for side in "pn":
     outer = low + 23.04 if side == "p" else low
 
     # bottom plate to the input on the left edge
-    run_y = sign * (RUN_Y)
-    draw("Metal5", CIN_X - 3.6, min(run_y, inner) - sign * 1.0, CIN_X + 0.5, max(run_y, inner) + sign * 1.0)
-    draw("Metal5", CIN_X - 3.6, min(run_y - 1.0, inner + sign), CIN_X + 0.5, max(run_y + 1.0, inner + sign))
+    run_y = sign * RUN_Y
+    draw("Metal5", CIN_X - 3.6, min(run_y, inner) - 1.0, CIN_X + 0.5, max(run_y, inner) + 1.0)
     via(CIN_X - 3.6, run_y - 1.0, CIN_X - 1.6, run_y + 1.0, "Metal5", "TopMetal2")
     draw("TopMetal2", LEFT, run_y - 1.0, CIN_X - 1.6, run_y + 1.0)
     label("in" + side, LEFT + 1, run_y)
@@ -591,7 +593,7 @@ for side in "pn":
     via(trunk - 0.25, y - HALF_TRACK, trunk + 0.25, y + HALF_TRACK, "Metal4", "Metal5")
     runs.append(("b3" + side, "Metal5", trunk - CM_X))
     # outp stays on Metal5 under the cb2 rail and climbs beyond it
-    pad = CB2_X + CB_SHIFT - (RING_OUTER + RING_INNER) / 2 - FEED_HIGH + STRAP_W + 2.0
+    pad = CB2_X - (RING_OUTER + RING_INNER) / 2 - FEED_HIGH + STRAP_W + 2.0
     draw("Metal5", COUT_X, y - 0.6, pad + 1.9, y + 0.6)
     via(pad, y - 1.0, pad + 1.9, y + 1.0, "Metal5", "TopMetal2")
     draw("TopMetal2", pad, y - 1.0, RIGHT, y + 1.0)
@@ -654,10 +656,10 @@ V_FEED, V_FEED_PINS = feed_resistor("snola_feed_v", 8.0, 2.14)
 half = PAIR_PINS["half"]
 landing = PAIR_PINS["plus_top"]
 
-for x, net, base in ((CB1_X, "cb1", Q2), (CB2_X, "cb2", STAGE2)):
+for x, net in ((CB1_X, "cb1"), (CB2_X, "cb2")):
     place(top, PAIR, x, TOP - RING_BOX, pya.DTrans.M0)
-    place(top, PAIR, x + CB_SHIFT, BOTTOM + RING_BOX)
-    rail = x + CB_SHIFT + landing.left
+    place(top, PAIR, x, BOTTOM + RING_BOX)
+    rail = x + landing.left
     # The rail narrows where the o1 and o2 runs cross it.
     draw("TopMetal1", rail, RUN_Y + 3.0, rail + STRAP_W, RING_EDGE + 0.5)
     draw("TopMetal1", rail, -RING_EDGE - 0.5, rail + STRAP_W, -RUN_Y - 3.0)
@@ -677,7 +679,7 @@ for x, net, base in ((CB1_X, "cb1", Q2), (CB2_X, "cb2", STAGE2)):
     draw("Metal2", high.left, -SUPPLY_Y - 0.4, high.right, high.center().y)
     place(top, TAP, fx + width + 1.0, fy - 2.0)
 
-for x, net, feed_x, jog in ((V1_X, "v1", LEFT + 5.0, True), (V2_X, "v2", V2_X - 2.0, False)):
+for x, net, feed_x in ((V1_X, "v1", LEFT + 5.0), (V2_X, "v2", V2_X - 2.0)):
     place(top, PAIR, x, RING_EDGE + RING_BOX)
     place(top, PAIR, x, -RING_EDGE - RING_BOX, pya.DTrans.M0)
     draw("TopMetal1", x - 2.0, -RING_EDGE - 0.5, x + 2.0, RING_EDGE + 0.5)
@@ -696,7 +698,7 @@ for x, net, feed_x, jog in ((V1_X, "v1", LEFT + 5.0, True), (V2_X, "v2", V2_X - 
 
 # supply lines
 draw("Metal2", LEFT + 1.0, SUPPLY_Y - 0.4, RIGHT - 0.5, SUPPLY_Y + 0.4)
-draw("Metal2", CB1_X + CB_SHIFT + landing.left, -SUPPLY_Y - 0.4, RIGHT - 0.5, -SUPPLY_Y + 0.4)
+draw("Metal2", CB1_X + landing.left, -SUPPLY_Y - 0.4, RIGHT - 0.5, -SUPPLY_Y + 0.4)
 VCC_PAD = 17.0
 draw("Metal2", RIGHT - 1.5, SUPPLY_Y - 0.4, RIGHT - 0.5, VCC_PAD + 1.2)
 via(RIGHT - 2.0, VCC_PAD - 1.2, RIGHT, VCC_PAD + 1.2, "Metal2", "TopMetal2")
@@ -723,7 +725,7 @@ bar_y = mirror_y + GND_TOP
 draw("Metal1", MIRROR1_X - 1.8, -ring_y - 0.7, MIRROR1_X - 0.5, ring_y + 0.7)
 draw("Metal1", MIRROR1_X - 1.8, mirror_y, MIRROR1_X + 1.0, bar_y)
 draw("Metal1", V2_X + half - 1.5, -ring_y - 0.7, V2_X + half - 0.5, ring_y + 0.7)
-for x in (V2_X - half + 1.0, CB2_X + CB_SHIFT + 6.0):
+for x in (V2_X - half + 1.0, CB2_X + 6.0):
     draw("Metal1", x, -ring_y - 0.7, x + 2.0, bar_y)
 via(RIGHT - 5.0, ring_y, RIGHT - 3.0, ring_y + 2.0, "Metal1", "TopMetal2")
 draw("TopMetal2", RIGHT - 5.0, ring_y, RIGHT, ring_y + 2.0)
