@@ -340,7 +340,7 @@ PX         = 6.7        # npn column pitch, the pSD of neighbours abut
 PY         = 7.11       # npn row pitch, the pSD of neighbours abut
 EXIT       = 10.7       # lower edge of a p exit stack
 STRAP_W    = 4.0
-RUN_Y      = 4.0        # interstage, output and input runs
+RUN_Y      = 4.0        # interstage and output runs
 BB_Y       = 9.2        # bias line from a mirror to its riser
 EDGE_STACK = 4.7        # left-edge stacks, clear of the bb1 riser
 
@@ -352,7 +352,7 @@ IREF_Y     = 10.735
 SUPPLY_Y   = 11.145
 
 BB1_X      = 2.0        # bb1 riser and straps on the left edge
-V1_X       = 28.0       # plate pair centres
+V1_X       = 25.4       # plate pair centres
 MIRROR1_X  = 16.0
 CIN_X      = 51.5
 Q1_X       = 87.5
@@ -548,13 +548,14 @@ for side in "pn":
     inner = low if side == "p" else low + 23.04
     outer = low + 23.04 if side == "p" else low
 
-    # bottom plate to the input on the left edge
-    run_y = sign * RUN_Y
-    draw("Metal5", CIN_X - 3.6, min(run_y, inner) - 1.0, CIN_X + 0.5, max(run_y, inner) + 1.0)
-    via(CIN_X - 3.6, run_y - 1.0, CIN_X - 1.6, run_y + 1.0, "Metal5", "TopMetal2")
-    draw("TopMetal2", LEFT, run_y - 1.0, CIN_X - 1.6, run_y + 1.0)
-    label("in" + side, LEFT + 1, run_y)
-    runs.append(("in" + side, "TopMetal2", CIN_X - 2.6 - LEFT))
+    # bottom plate straight up to the input label on the edge
+    foot = outer - sign * 3.0
+    x = CIN_X - 2.5
+    draw("Metal5", x - 1.0, foot - 1.0, CIN_X + 0.5, foot + 1.0)
+    via(x - 1.0, foot - 1.0, x + 1.0, foot + 1.0, "Metal5", "TopMetal2")
+    draw("TopMetal2", x - 1.0, foot, x + 1.0, edge)
+    label("in" + side, x, edge - sign)
+    runs.append(("in" + side, "TopMetal2", abs(edge - foot)))
 
     # strap off the top plate
     foot = outer - sign * 3.0
