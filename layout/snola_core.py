@@ -360,10 +360,10 @@ Q2_X       = Q1_X + 24.0
 CB1_X      = Q2_X + 29.0
 STAGE2_X   = CB1_X + 37.7
 CM_X       = Q2_X + 11.0   # between the b2 pads and the cb1 rail
-CB2_X      = STAGE2_X + 30.0
+CB2_X      = STAGE2_X + 32.7
 BB3_X      = CB2_X + 20.6  # over the ring of the cb2 pairs
 MIRROR3_X  = CB2_X - 6.0
-COUT_X     = STAGE2_X + 11.0   # between the b4 pads and the cb2 rail
+COUT_X     = {"p": STAGE2_X + 6.5, "n": STAGE2_X + 9.2}   # under the out lanes
 V2_X       = MIRROR3_X + 63.8
 RIGHT      = V2_X + 25.2
 
@@ -394,11 +394,15 @@ HALF_TRACK = 0.21
 
 
 class Block:
-    def __init__(self, x, devices, trunks):
+    def __init__(self, x, devices, trunks, low=()):
         self.x = x
         self.devices = devices          # (name, dx, dy, side, (c, b, e))
         self.trunks = {net: x + dx for net, dx in trunks.items()}
+        self.low = set(low)             # internal nets with a Metal2 trunk
         self.levels = {}
+
+    def trunk_metal(self, net):
+        return "Metal2" if net in self.low else "Metal4"
 
     def pin(self, net, x, y):
         trunk = self.trunks[net]
@@ -408,7 +412,10 @@ class Block:
                 raise ValueError(f"tracks of {net} and {other} meet at y {y}")
         self.levels[round(y, 3)].append((net, low, high))
         draw("Metal3", low, y - HALF_TRACK, high, y + HALF_TRACK)
-        via(trunk - 0.25, y - HALF_TRACK, trunk + 0.25, y + HALF_TRACK, "Metal3", "Metal4")
+        if net in self.low:
+            via(trunk - 0.25, y - HALF_TRACK, trunk + 0.25, y + HALF_TRACK, "Metal2", "Metal3")
+        else:
+            via(trunk - 0.25, y - HALF_TRACK, trunk + 0.25, y + HALF_TRACK, "Metal3", "Metal4")
 
     def build(self):
         for name, dx, dy, side, (collector, base, emitter) in self.devices:
@@ -435,7 +442,7 @@ class Block:
                 high = EXIT + 1.0 + HALF_TRACK
             elif net[-1] == "n" and net[:2] != "m2":
                 low = -EXIT - 1.0 - HALF_TRACK
-            draw("Metal4", trunk - 0.25, low, trunk + 0.25, high)
+            draw(self.trunk_metal(net), trunk - 0.25, low, trunk + 0.25, high)
 
     def exit(self, net):
         """Stack from the trunk top to TopMetal2 at the block edge, returns its centre."""
@@ -484,7 +491,9 @@ Q2 = Block(Q2_X, stage1("q2", "o1", "b2", "x1"),
            {"x1p": -10, "x1n": -6, "o1p": 0, "o1n": 3, "b2p": 6, "b2n": 10})
 
 # Q3 and Q4: one cross-quad each in two rows, Q3 left and Q4 right next to
-# the cb2 plate pair. m2 joins Q3 collectors to Q4 emitters in the block.
+# the cb2 plate pair. m2 joins Q3 collectors to Q4 emitters on Metal2
+# trunks between the middle columns, which leaves Metal4 to the nets
+# that leave the block.
 STAGE2_CELLS = [("xq3pa", 0, 1, "p", 3), ("xq3pb", 1, -1, "p", 3),
                 ("xq3na", 0, -1, "n", 3), ("xq3nb", 1, 1, "n", 3),
                 ("xq4pa", 2, 1, "p", 4), ("xq4pb", 3, -1, "p", 4),
@@ -495,8 +504,8 @@ for name, column, row, side, pair in STAGE2_CELLS:
     stage2_devices.append((name, (column - 1.5) * PX, row * PY / 2, side,
                            tuple(net + side for net in nets)))
 STAGE2 = Block(STAGE2_X, stage2_devices,
-               {"b3p": -13, "b3n": -9, "e3p": -5, "e3n": -1, "m2p": -2.5, "m2n": 1,
-                "o2p": 3, "o2n": 5.7, "b4p": 10, "b4n": 11})
+               {"b3p": -13, "b3n": -9, "e3p": -6, "e3n": -2, "m2p": -0.6, "m2n": 0.6,
+                "o2p": 1.5, "o2n": 4.2, "b4p": 10.5, "b4n": 13.2}, low=("m2p", "m2n"))
 
 # pSD over the free cells and tie rows, so the device rings leave no notch
 PSD = layout.layer(14, 0)
@@ -526,11 +535,13 @@ for block, nets in ((Q1, ("e1", "c1")), (Q2, ("x1", "o1")), (STAGE2, ("e3", "b3"
             strap(net + side, x, y, edge)
 
 # common-base bases end on a pad at the block edge, next to the rail label
-for block, net in ((Q2, "b2"), (STAGE2, "b4")):
+for block, net, pair in ((Q2, "b2", CB1_X), (STAGE2, "b4", CB2_X)):
     for side in "pn":
         x, y = block.exit(net + side)
         EXITS[net + side] = (x, y)
-        label(net + side, x + 0.5, y + (0.9 if side == "p" else -0.9))
+        reach = max(x + 1.0, pair - (RING_OUTER + RING_INNER) / 2 - FEED_HIGH - 2.0)
+        draw("TopMetal2", x - 1.0, y - 1.0, reach, y + 1.0)
+        label(net + side, reach - 0.5, y + (0.9 if side == "p" else -0.9))
 
 
 # ----------------------------------------------------------------------
@@ -583,7 +594,7 @@ COUT = pcell("cmim", w="2.53u", l="2.53u")
 for side in "pn":
     sign = 1 if side == "p" else -1
     y = sign * RUN_Y
-    for block, net, cap, size, x_cap in ((Q2, "o1", CM, 2.66, CM_X), (STAGE2, "o2", COUT, 2.53, COUT_X)):
+    for block, net, cap, size, x_cap in ((Q2, "o1", CM, 2.66, CM_X), (STAGE2, "o2", COUT, 2.53, COUT_X[side])):
         x = block.tap(net + side, y)
         place(top, cap, x_cap - size / 2, y - size / 2)
         via(x_cap - 0.95, y - 0.95, x_cap + 0.95, y + 0.95, "TopMetal1", "TopMetal2")
@@ -593,13 +604,14 @@ for side in "pn":
     draw("Metal5", CM_X, y - 0.4, trunk + 0.4, y + 0.4)
     via(trunk - 0.25, y - HALF_TRACK, trunk + 0.25, y + HALF_TRACK, "Metal4", "Metal5")
     runs.append(("b3" + side, "Metal5", trunk - CM_X))
-    # outp stays on Metal5 under the cb2 rail and climbs beyond it
-    pad = CB2_X - (RING_OUTER + RING_INNER) / 2 - FEED_HIGH + STRAP_W + 2.0
-    draw("Metal5", COUT_X, y - 0.6, pad + 1.9, y + 0.6)
-    via(pad, y - 1.0, pad + 1.9, y + 1.0, "Metal5", "TopMetal2")
-    draw("TopMetal2", pad, y - 1.0, RIGHT, y + 1.0)
-    label("out" + side, RIGHT - 1, y)
-    runs.append(("out" + side, "TopMetal2", RIGHT - pad))
+    # Cout bottom plate straight up to the output label on the edge
+    x = COUT_X[side]
+    edge = TOP if side == "p" else BOTTOM
+    foot = sign * (RUN_Y + 4.2)
+    draw("Metal5", x - 1.0, min(y, foot) - 1.0, x + 1.0, max(y, foot) + 1.0)
+    via(x - 1.0, foot - 1.0, x + 1.0, foot + 1.0, "Metal5", "TopMetal2")
+    draw("TopMetal2", x - 1.0, foot, x + 1.0, edge)
+    label("out" + side, x, edge - sign)
 
 
 # ----------------------------------------------------------------------
