@@ -541,6 +541,7 @@ for block, net, pair in ((Q2, "b2", CB1_X), (STAGE2, "b4", CB2_X)):
         EXITS[net + side] = (x, y)
         reach = max(x + 1.0, pair - (RING_OUTER + RING_INNER) / 2 - FEED_HIGH - 2.0)
         draw("TopMetal2", x - 1.0, y - 1.0, reach, y + 1.0)
+        EXITS[net + side] = (reach - 0.5, y)
         label(net + side, reach - 0.5, y + (0.9 if side == "p" else -0.9))
 
 
@@ -771,7 +772,7 @@ for net, x, foot, length in sorted(rows, key=lambda row: (row[2] < 0, row[1])):
     print(f"{net:8s} {x:8.2f} {foot:10.2f} {length:9.2f} {planned.get(net[:2], 15.0):11.2f}")
 
 print()
-print(f"{'base':8s} {'tracks um':>10s} {'trunk um':>9s} {'total um':>9s}")
+print(f"{'base':8s} {'tracks um':>10s} {'trunk um':>9s} {'pad um':>7s} {'total um':>9s}")
 for block, net in ((Q2, "b2"), (STAGE2, "b4")):
     for side in "pn":
         name = net + side
@@ -780,7 +781,8 @@ for block, net in ((Q2, "b2"), (STAGE2, "b4")):
                    for other, left, right in items if other == name]
         tracks = max(right - left - 0.5 for _, left, right in entries)
         far = max(abs(y - EXITS[name][1]) for y, _, _ in entries)
-        print(f"{name:8s} {tracks:10.2f} {far:9.2f} {tracks + far:9.2f}")
+        pad = abs(EXITS[name][0] - trunk)
+        print(f"{name:8s} {tracks:10.2f} {far:9.2f} {pad:7.2f} {tracks + far + pad:9.2f}")
 
 print()
 print("side runs inside the core, without inductance in the extraction")
