@@ -356,10 +356,10 @@ V1_X       = 25.4       # plate pair centres
 MIRROR1_X  = 16.0
 CIN_X      = 51.5
 Q1_X       = 87.5
-Q2_X       = Q1_X + 24.0
-CB1_X      = Q2_X + 29.0
-STAGE2_X   = CB1_X + 37.7
-CM_X       = Q2_X + 11.0   # between the b2 pads and the cb1 rail
+CB1_X      = Q1_X + 34.5
+Q2_X       = CB1_X + 29.0
+STAGE2_X   = Q2_X + 29.0
+CM_X       = Q2_X + 13.9   # between Q2 and stage 2
 CB2_X      = STAGE2_X + 32.7
 BB3_X      = CB2_X + 20.6  # over the ring of the cb2 pairs
 MIRROR3_X  = CB2_X - 6.0
@@ -488,7 +488,7 @@ def stage1(prefix, c, b, e):
 Q1 = Block(Q1_X, stage1("q1", "c1", "b1", "e1"),
            {"b1p": -10, "b1n": -6, "e1p": -3, "e1n": 1, "c1p": 6, "c1n": 10})
 Q2 = Block(Q2_X, stage1("q2", "o1", "b2", "x1"),
-           {"x1p": -10, "x1n": -6, "o1p": 0, "o1n": 3, "b2p": 6, "b2n": 10})
+           {"b2n": -10, "b2p": -6, "x1p": -1, "x1n": 2, "o1p": 6, "o1n": 10})
 
 # Q3 and Q4: one cross-quad each in two rows, Q3 left and Q4 right next to
 # the cb2 plate pair. m2 joins Q3 collectors to Q4 emitters on Metal2
@@ -539,10 +539,17 @@ for block, net, pair in ((Q2, "b2", CB1_X), (STAGE2, "b4", CB2_X)):
     for side in "pn":
         x, y = block.exit(net + side)
         EXITS[net + side] = (x, y)
-        reach = max(x + 1.0, pair - (RING_OUTER + RING_INNER) / 2 - FEED_HIGH - 2.0)
-        draw("TopMetal2", x - 1.0, y - 1.0, reach, y + 1.0)
-        EXITS[net + side] = (reach - 0.5, y)
-        label(net + side, reach - 0.5, y + (0.9 if side == "p" else -0.9))
+        landing_end = (RING_OUTER + RING_INNER) / 2 + FEED_HIGH + 2.0
+        if pair > x:
+            reach = max(x + 1.0, pair - landing_end)
+            draw("TopMetal2", x - 1.0, y - 1.0, reach, y + 1.0)
+            spot = reach - 0.5
+        else:
+            reach = min(x - 1.0, pair + landing_end)
+            draw("TopMetal2", reach, y - 1.0, x + 1.0, y + 1.0)
+            spot = reach + 0.5
+        EXITS[net + side] = (spot, y)
+        label(net + side, spot, y + (0.9 if side == "p" else -0.9))
 
 
 # ----------------------------------------------------------------------
@@ -673,13 +680,15 @@ landing = PAIR_PINS["plus_top"]
 for x, net in ((CB1_X, "cb1"), (CB2_X, "cb2")):
     place(top, PAIR, x, TOP - RING_BOX, pya.DTrans.M0)
     place(top, PAIR, x, BOTTOM + RING_BOX)
-    rail = x + landing.left
+    # The rail and the labels take the landing end next to the base pads.
+    rail = x + landing.left if net == "cb2" else x + landing.right - STRAP_W
     # The rail narrows where the o1 and o2 runs cross it.
     draw("TopMetal1", rail, RUN_Y + 3.0, rail + STRAP_W, RING_EDGE + 0.5)
     draw("TopMetal1", rail, -RING_EDGE - 0.5, rail + STRAP_W, -RUN_Y - 3.0)
     draw("TopMetal1", rail + 1.0, -RUN_Y - 3.0, rail + 3.0, RUN_Y + 3.0)
-    label(net, x + landing.left + 0.6, RING_EDGE + 0.6)
-    label(net, rail + 0.6, -RING_EDGE - 0.6)
+    spot = rail + 0.6 if net == "cb2" else rail + STRAP_W - 0.6
+    label(net, spot, RING_EDGE + 0.6)
+    label(net, spot, -RING_EDGE - 0.6)
 
     # feed, low head on the rail, high head down to vb2
     width = CB_FEED_PINS["low"].width() + 0.04
