@@ -329,8 +329,9 @@ def mirror(name, bars, rem_length):
 # Every stage pair is one compact block on the axis. Its nets leave the
 # block upward (p) or downward (n) on TopMetal2 at EXIT, so the straps
 # run straight to the edges. The plate pairs sit above and below the
-# mirrors and the interstage runs, whose band ends at RING_EDGE. The
-# mirrors and Cin set that band, and with it the strap length.
+# mirrors, or above and below an empty axis, in a band that starts at
+# RING_EDGE. The mirrors and Cin set that band, and with it the strap
+# length. Q2 and stage 2 meet across Cm, so the interstage stays short.
 TOP       = 35.0
 BOTTOM    = -TOP
 RING_EDGE = TOP - PLATE - 2 * RING_BOX
@@ -483,8 +484,8 @@ def stage1(prefix, c, b, e):
 
 
 # The trunks sit under their strap lanes, p and n of a net 3 to 4 um
-# apart. c1 and x1 take the facing edges of Q1 and Q2, and b2 the edge
-# next to the cb1 plate pair.
+# apart. The cb1 plate pairs stand between Q1 and Q2, so b2 takes the
+# Q2 edge next to them and o1 the edge next to Cm and stage 2.
 Q1 = Block(Q1_X, stage1("q1", "c1", "b1", "e1"),
            {"b1p": -10, "b1n": -6, "e1p": -3, "e1n": 1, "c1p": 6, "c1n": 10})
 Q2 = Block(Q2_X, stage1("q2", "o1", "b2", "x1"),
