@@ -489,7 +489,7 @@ def stage1(prefix, c, b, e):
 Q1 = Block(Q1_X, stage1("q1", "c1", "b1", "e1"),
            {"b1p": -10, "b1n": -6, "e1p": -3, "e1n": 1, "c1p": 6, "c1n": 10})
 Q2 = Block(Q2_X, stage1("q2", "o1", "b2", "x1"),
-           {"b2n": -10, "b2p": -6, "x1p": -1, "x1n": 2, "o1p": 6, "o1n": 10})
+           {"b2n": -10, "b2p": -7, "x1p": -2, "x1n": 1.5, "o1p": 6, "o1n": 10})
 
 # Q3 and Q4: one cross-quad each in two rows, Q3 left and Q4 right next to
 # the cb2 plate pair. m2 joins Q3 collectors to Q4 emitters on Metal2
