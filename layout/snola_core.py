@@ -357,14 +357,14 @@ V1_X       = 25.4       # plate pair centres
 MIRROR1_X  = 16.0
 CIN_X      = 51.5
 Q1_X       = 87.5
-CB1_X      = Q1_X + 34.5
+CB1_X      = Q1_X + 37.5
 Q2_X       = CB1_X + 29.0
 STAGE2_X   = Q2_X + 29.0
 CM_X       = Q2_X + 13.9   # between Q2 and stage 2
-CB2_X      = STAGE2_X + 32.7
+CB2_X      = STAGE2_X + 34.5
 BB3_X      = CB2_X + 20.6  # over the ring of the cb2 pairs
 MIRROR3_X  = CB2_X - 6.0
-COUT_X     = {"p": STAGE2_X + 6.5, "n": STAGE2_X + 9.2}   # under the out lanes
+COUT_X     = {"p": STAGE2_X + 6.5, "n": STAGE2_X + 11.5}   # under the out lanes
 V2_X       = MIRROR3_X + 63.8
 RIGHT      = V2_X + 25.2
 
@@ -506,7 +506,7 @@ for name, column, row, side, pair in STAGE2_CELLS:
                            tuple(net + side for net in nets)))
 STAGE2 = Block(STAGE2_X, stage2_devices,
                {"b3p": -13, "b3n": -9, "e3p": -6, "e3n": -2, "m2p": -0.6, "m2n": 0.6,
-                "o2p": 1.5, "o2n": 4.2, "b4p": 10.5, "b4n": 13.2}, low=("m2p", "m2n"))
+                "o2p": 1.5, "o2n": 4.5, "b4p": 10.5, "b4n": 15.5}, low=("m2p", "m2n"))
 
 # pSD over the free cells and tie rows, so the device rings leave no notch
 PSD = layout.layer(14, 0)
