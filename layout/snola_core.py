@@ -1,0 +1,805 @@
+# ======================================================================
+# snola_core.py   SNOLA core drawn from SG13_dev PCells
+# ======================================================================
+
+import math
+import os
+
+import pya
+
+OUTPUT = "build/gds/snola_core.gds"
+GRID = 0.005
+
+LAYERS = {
+    "Metal1":    (8, 0),
+    "Metal2":    (10, 0),
+    "Metal3":    (30, 0),
+    "Metal4":    (50, 0),
+    "Metal5":    (67, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal2": (134, 0),
+}
+STACK = list(LAYERS)
+
+# cut layer, size, array space, enclosure (um)
+CUTS = {
+    "Metal1":    ((19, 0),  0.19, 0.29, 0.10),
+    "Metal2":    ((29, 0),  0.19, 0.29, 0.10),
+    "Metal3":    ((49, 0),  0.19, 0.29, 0.10),
+    "Metal4":    ((66, 0),  0.19, 0.29, 0.10),
+    "Metal5":    ((125, 0), 0.42, 0.42, 0.42),
+    "TopMetal1": ((133, 0), 0.90, 1.06, 0.50),
+}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("snola_core")
+
+
+# ----------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(x1, y1, x2, y2):
+    return pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+
+
+def shape(cell, layer, box):
+    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(box)
+
+
+def draw(layer, x1, y1, x2, y2, cell=None):
+    shape(cell or top, layer, rect(x1, y1, x2, y2))
+
+
+def cut_array(cell, metal, box):
+    (layer, datatype), size, space, enclosure = CUTS[metal]
+    pitch = size + space
+    inner = box.enlarged(-enclosure, -enclosure)
+    columns = math.floor((inner.width() - size) / pitch + 1e-6) + 1
+    rows = math.floor((inner.height() - size) / pitch + 1e-6) + 1
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no {metal} cut fits in {box}")
+    left = snap(inner.center().x - ((columns - 1) * pitch + size) / 2)
+    bottom = snap(inner.center().y - ((rows - 1) * pitch + size) / 2)
+    shapes = cell.shapes(cell.layout().layer(layer, datatype))
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * pitch
+            y = bottom + row * pitch
+            shapes.insert(pya.DBox(x, y, x + size, y + size))
+
+
+def via_stack(cell, box, bottom, upper):
+    low, high = STACK.index(bottom), STACK.index(upper)
+    for level in range(low, high + 1):
+        shape(cell, STACK[level], box)
+    for level in range(low, high):
+        cut_array(cell, STACK[level], box)
+
+
+def via(x1, y1, x2, y2, bottom, upper, cell=None):
+    via_stack(cell or top, rect(x1, y1, x2, y2), bottom, upper)
+
+
+def place(parent, child, x, y, trans=pya.DTrans.R0):
+    return parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(trans, pya.DVector(x, y))))
+
+
+def label(text, x, y, layer="TopMetal2"):
+    number, _ = LAYERS[layer]
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+
+
+def pcell(name, **params):
+    return layout.create_cell(name, "SG13_dev", params)
+
+
+NPN = pcell("npn13G2", Nx=1)
+TAP = pcell("ptap1")
+
+
+# ----------------------------------------------------------------------
+# Plate pair (decoupling block)
+# ----------------------------------------------------------------------
+# rfcmim w=12u l=12u wfeed=10.8u turned a quarter clockwise: plate
+# (0,0;12,12), PLUS feed on TopMetal1 over the top ring bar, MINUS feed
+# on Metal5 through a gap in the bottom ring bar, guard ring Activ/Metal1
+# from 3.6 to 5.6 um outside the plate.
+PLATE         = 12.0
+RING_OUTER    = 5.6
+RING_INNER    = 3.6
+RING_BOX      = 5.63
+PLATE_TM1     = 0.36
+FEED_LOW      = 0.6
+FEED_HIGH     = 11.4
+TM1_SPACE     = 1.64
+RAIL_HALF     = 3.0
+TV2_CLEAR     = 1.0
+PAD_SLACK     = 0.1
+
+
+def plate_pair(name):
+    """Two 12 um rfcmim plates with their PLUS feeds on the top edge."""
+    cell = layout.create_cell(name)
+    plate = pcell("rfcmim", w="12u", l="12u", wfeed="10.8u")
+
+    # plates on one shared ring column
+    # Both plates keep the same orientation, so the contacts of the shared
+    # column land exactly on each other.
+    seam = (RING_OUTER + RING_INNER) / 2
+    offsets = (-(seam + PLATE), seam)
+    for offset in offsets:
+        place(cell, plate, offset, PLATE, pya.DTrans.R270)
+
+    half = seam + PLATE + RING_BOX
+    bottom, upper = -RING_BOX, PLATE + RING_BOX
+    feed_outer = seam + FEED_HIGH
+
+    # PLUS bar over both feeds, strap landing on TopMetal2
+    # The TopVia2 array of the landing starts 1 um above the plate, which
+    # keeps every cut off the MIM.
+    shape(cell, "TopMetal1", pya.DBox(-feed_outer, PLATE - PLATE_TM1, feed_outer, upper))
+    landing = pya.DBox(-feed_outer, PLATE + TV2_CLEAR, feed_outer, upper)
+    via_stack(cell, landing, "TopMetal1", "TopMetal2")
+
+    # rail down the shared column
+    via_stack(cell, pya.DBox(-RAIL_HALF, bottom, RAIL_HALF, landing.bottom), "TopMetal1", "TopMetal2")
+
+    # MINUS ties in the ring gaps and gnd pads on TopMetal2
+    pad_top = PLATE_TM1 - TM1_SPACE - PAD_SLACK
+    for offset in offsets:
+        gap = pya.DBox(offset + FEED_LOW, -RING_OUTER, offset + FEED_HIGH, -RING_INNER)
+        via_stack(cell, gap, "Metal1", "Metal5")
+        pad = pya.DBox(offset + FEED_LOW, -RING_OUTER, offset + FEED_HIGH, pad_top)
+        via_stack(cell, pad, "Metal5", "TopMetal2")
+
+    pins = {
+        "plus_top": landing,
+        "ring": pya.DBox(-half + 0.03, -RING_OUTER, half - 0.03, -RING_INNER),
+        "half": half,
+    }
+    return cell, pins
+
+
+def feed_resistor(name, width, length):
+    """One rsil (b=0) with Metal2 pads on both heads."""
+    cell = layout.create_cell(name)
+    resistor = pcell("rsil", w=f"{width:g}u", l=f"{length:g}u", b=0)
+    place(cell, resistor, 0, 0)
+
+    # landing pads grown outward from the PCell's Metal1 heads
+    # The heads are 0.26 um tall, too short for a Via1 with its end
+    # enclosure, so each pad reaches 1 um beyond its head.
+    reach = 1.0
+    pad_low = pya.DBox(0.02, -0.33 - reach, width - 0.02, -0.07)
+    pad_high = pya.DBox(0.02, length + 0.07, width - 0.02, length + 0.33 + reach)
+    for pad in (pad_low, pad_high):
+        via_stack(cell, pad, "Metal1", "Metal2")
+    return cell, {"low": pad_low, "high": pad_high}
+
+
+# ----------------------------------------------------------------------
+# Mirror (bias block)
+# ----------------------------------------------------------------------
+NPN_X0       = 5.0      # first mirror device centre
+NPN_PITCH    = 7.1
+NPN_Y        = 4.7      # row centre, clears the pSD of the ground ties by 0.45
+BAR_X        = 0.5      # left end of the rbm bars (EXTBlock)
+BAR_Y0       = 9.35     # lowest bar centre, EXTBlock 0.31 above the npn pSD
+BAR_PITCH    = 1.35
+BAR_W        = "0.5u"
+BAR_L        = 58.3
+REM_X        = 31.5
+REM_Y        = 1.6
+RBB_X        = 32.4
+RBB_Y        = 16.3
+IREF_X       = 29.9     # iref riser on Metal3, 1 um wide
+CAP_X        = 41.2     # MIM lower left
+CAP_Y        = 0.8
+CAP_SIDE     = 18.2
+GND_TOP      = 1.0
+BLOCK_W      = 60.5
+BLOCK_H      = 19.8
+
+
+def mirror_cuts(cell, cut, x1, y1, x2, y2, size, space, enclosure):
+    pitch = size + space
+    columns = max(1, int((x2 - x1 - 2 * enclosure + space) / pitch + 1e-6))
+    rows = max(1, int((y2 - y1 - 2 * enclosure + space) / pitch + 1e-6))
+    left = (x1 + x2) / 2 - (columns * pitch - space) / 2
+    bottom = (y1 + y2) / 2 - (rows * pitch - space) / 2
+    shapes = cell.shapes(layout.layer(*cut))
+    for i in range(columns):
+        for j in range(rows):
+            x = left + i * pitch
+            y = bottom + j * pitch
+            shapes.insert(rect(x, y, x + size, y + size))
+
+
+def mirror_stack(cell, x1, y1, x2, y2, bottom, upper):
+    """Metal on every level from bottom to upper (1 = Metal1, 5 = Metal5) with Via1..Via4 between."""
+    for level in range(bottom, upper + 1):
+        draw(STACK[level - 1], x1, y1, x2, y2, cell)
+    for level in range(bottom, upper):
+        # 0.29 spacing holds for arrays larger than three by three as well
+        mirror_cuts(cell, CUTS[STACK[level - 1]][0], x1, y1, x2, y2, 0.19, 0.29, 0.05)
+
+
+def mirror(name, bars, rem_length):
+    cell = layout.create_cell(name)
+    bar = pcell("rppd", w=BAR_W, l=f"{BAR_L}u", b=0)
+    rem = pcell("rppd", w="2u", l=f"{rem_length}u", b=0)
+    rbb = pcell("rppd", w="1u", l="1.54u", b=0)
+    cap = pcell("cmim", w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u")
+
+    # ground bar and substrate ties
+    draw("Metal1", 0, 0, BLOCK_W, GND_TOP, cell)
+    npn_xs = [NPN_X0 + k * NPN_PITCH for k in range(4)]
+    for x in npn_xs:
+        for offset in (-2.0, 2.0):
+            place(cell, TAP, x + offset - 0.39, 0.11)
+
+    # mirror devices, collectors up to iref, bases down to mb
+    c_bus = NPN_Y + 2.2
+    b_bus = NPN_Y - 2.1
+    for x in npn_xs:
+        place(cell, NPN, x, NPN_Y)
+        draw("Metal1", x - 0.4, NPN_Y + 1.01, x + 0.4, c_bus + 0.2, cell)
+        draw("Metal1", x - 0.4, b_bus - 0.2, x + 0.4, NPN_Y - 1.02, cell)
+    draw("Metal1", BAR_X + 0.18, c_bus - 0.2, IREF_X + 1.0, c_bus + 0.2, cell)
+    draw("Metal1", 0.1 if bars % 2 == 0 else npn_xs[0] - 0.4, b_bus - 0.2,
+         npn_xs[-1] + 3.3, b_bus + 0.2, cell)
+
+    # emitter bus to rem on Metal2
+    rem_top = REM_Y + rem_length + 0.13
+    rem_mid = REM_X + 1.0
+    draw("Metal2", npn_xs[0], NPN_Y - 0.3, rem_mid + 0.3, NPN_Y + 0.3, cell)
+    draw("Metal2", rem_mid - 0.3, NPN_Y - 0.3, rem_mid + 0.3, rem_top + 0.3, cell)
+    mirror_cuts(cell, CUTS["Metal1"][0], rem_mid - 0.3, rem_top, rem_mid + 0.3, rem_top + 0.3, 0.19, 0.29, 0.05)
+
+    # rem to ground
+    place(cell, rem, REM_X, REM_Y)
+    draw("Metal1", REM_X + 0.02, 0, REM_X + 1.98, REM_Y - 0.13, cell)
+
+    # rbm bars, iref at the lowest, mb at the highest
+    ys = [BAR_Y0 + k * BAR_PITCH for k in range(bars)]
+    origin_x = BAR_X + BAR_L + 0.61
+    left_pad = (BAR_X + 0.18, BAR_X + 0.48)
+    right_pad = (origin_x + 0.13, origin_x + 0.43)
+    for y in ys:
+        place(cell, bar, origin_x, y - 0.25, pya.DTrans.R90)
+    for k in range(bars - 1):
+        pad = right_pad if k % 2 == 0 else left_pad
+        draw("Metal1", pad[0], ys[k] - 0.23, pad[1], ys[k + 1] + 0.23, cell)
+    draw("Metal1", left_pad[0], c_bus - 0.2, left_pad[1], ys[0] + 0.23, cell)
+
+    # mb end of the bars
+    top_y = ys[-1]
+    if bars % 2 == 0:
+        draw("Metal1", 0.1, top_y - 0.23, left_pad[1], top_y + 0.23, cell)
+        draw("Metal2", 0.1, b_bus - 0.2, 0.5, top_y + 0.23, cell)
+        mirror_cuts(cell, CUTS["Metal1"][0], 0.1, top_y - 0.23, 0.5, top_y + 0.23, 0.19, 0.29, 0.05)
+        mirror_cuts(cell, CUTS["Metal1"][0], 0.1, b_bus - 0.2, 0.5, b_bus + 0.2, 0.19, 0.29, 0.05)
+    else:
+        # Metal5 tab past the plate, so the stack stays clear of the MIM
+        draw("Metal5", CAP_X + CAP_SIDE, top_y - 0.5, BLOCK_W, top_y + 0.5, cell)
+        mirror_stack(cell, right_pad[0] - 0.2, top_y - 0.4, right_pad[1] + 0.5, top_y + 0.4, 1, 5)
+
+    # mb bus on to the bottom plate
+    mb_x = npn_xs[-1] + 2.6
+    draw("Metal2", mb_x, b_bus - 0.2, CAP_X - 0.6, b_bus + 0.2, cell)
+    mirror_cuts(cell, CUTS["Metal1"][0], mb_x, b_bus - 0.2, mb_x + 0.7, b_bus + 0.2, 0.19, 0.29, 0.05)
+    draw("Metal5", CAP_X - 1.6, b_bus - 0.4, CAP_X - 0.6, b_bus + 0.4, cell)
+    mirror_stack(cell, CAP_X - 1.6, b_bus - 0.4, CAP_X - 0.8, b_bus + 0.4, 2, 5)
+
+    # MIM, top plate to iref through a TopMetal1 feed
+    place(cell, cap, CAP_X, CAP_Y)
+    mirror_stack(cell, IREF_X, c_bus - 0.2, IREF_X + 1.0, c_bus + 0.4, 1, 3)
+    draw("Metal3", IREF_X, c_bus - 0.2, IREF_X + 1.0, BLOCK_H, cell)
+    feed_y = CAP_Y + 9.2
+    mirror_stack(cell, IREF_X, feed_y - 0.6, IREF_X + 1.8, feed_y + 0.6, 3, 5)
+    draw("TopMetal1", IREF_X - 0.3, feed_y - 0.9, CAP_X + 1.0, feed_y + 0.9, cell)
+    mirror_cuts(cell, CUTS["Metal5"][0], IREF_X, feed_y - 0.6, IREF_X + 1.8, feed_y + 0.6, 0.42, 0.42, 0.1)
+
+    # rbb, iref below and bb above
+    place(cell, rbb, RBB_X, RBB_Y)
+    rbb_mid = RBB_X + 0.5
+    a_pad = RBB_Y - 0.28
+    b_pad = RBB_Y + 1.82
+    mirror_stack(cell, RBB_X + 0.02, a_pad - 0.15, RBB_X + 0.98, a_pad + 0.15, 1, 3)
+    draw("Metal3", IREF_X, a_pad - 0.25, RBB_X + 0.98, a_pad + 0.25, cell)
+    mirror_stack(cell, RBB_X + 0.02, b_pad - 0.15, RBB_X + 0.98, b_pad + 0.15, 1, 3)
+    draw("Metal3", rbb_mid - 0.5, b_pad - 0.15, rbb_mid + 0.5, BLOCK_H, cell)
+
+    pins = {
+        "iref": pya.DBox(IREF_X, BLOCK_H - 1.0, IREF_X + 1.0, BLOCK_H),
+        "bb":   pya.DBox(rbb_mid - 0.5, BLOCK_H - 1.0, rbb_mid + 0.5, BLOCK_H),
+        "gnd":  pya.DBox(0, 0, BLOCK_W, GND_TOP),
+    }
+    return cell, pins
+
+
+# ----------------------------------------------------------------------
+# Floorplan (um, p/n axis at y = 0, p side above)
+# ----------------------------------------------------------------------
+# Every stage pair is one compact block on the axis. Its nets leave the
+# block upward (p) or downward (n) on TopMetal2 at EXIT, so the straps
+# run straight to the edges. The plate pairs sit above and below the
+# mirrors, or above and below an empty axis, in a band that starts at
+# RING_EDGE. The mirrors and Cin set that band, and with it the strap
+# length. Q2 and stage 2 meet across Cm, so the interstage stays short.
+TOP       = 35.0
+BOTTOM    = -TOP
+RING_EDGE = TOP - PLATE - 2 * RING_BOX
+LEFT      = 0.0
+
+PX         = 6.7        # npn column pitch, the pSD of neighbours abut
+PY         = 7.11       # npn row pitch, the pSD of neighbours abut
+EXIT       = 10.7       # lower edge of a p exit stack
+STRAP_W    = 4.0
+RUN_Y      = 4.0        # interstage and output runs
+BB_Y       = 9.2        # bias line from a mirror to its riser
+EDGE_STACK = 4.7        # left-edge stacks, clear of the bb1 riser
+
+# The iref lines run 0.6 um from the wide Metal5 of both the mirror
+# plate below and the ring ties above, which the wide-metal space rule
+# asks for. vcc and vb2 keep 0.225 um from the collector vias of the outer
+# block rows and from the ring ties.
+IREF_Y     = 10.735
+SUPPLY_Y   = 11.145
+
+BB1_X      = 2.0        # bb1 riser and straps on the left edge
+V1_X       = 25.4       # plate pair centres
+MIRROR1_X  = 16.0
+CIN_X      = 51.5
+Q1_X       = 87.5
+CB1_X      = Q1_X + 37.5
+Q2_X       = CB1_X + 29.0
+STAGE2_X   = Q2_X + 29.0
+CM_X       = Q2_X + 13.9   # between Q2 and stage 2
+CB2_X      = STAGE2_X + 34.5
+BB3_X      = CB2_X + 20.6  # over the ring of the cb2 pairs
+MIRROR3_X  = CB2_X - 6.0
+COUT_X     = {"p": STAGE2_X + 6.5, "n": STAGE2_X + 11.5}   # under the out lanes
+V2_X       = MIRROR3_X + 63.8
+RIGHT      = V2_X + 25.2
+
+straps = []             # (net, foot y, edge y, x) for the length table
+runs = []               # (net, metal, um) of side runs inside the core
+
+
+def strap(net, x, foot, edge):
+    """TopMetal2 strap from the centre of its exit stack to the edge."""
+    sign = 1 if edge > foot else -1
+    draw("TopMetal2", x - STRAP_W / 2, foot - sign * 1.0, x + STRAP_W / 2, edge)
+    straps.append((net, foot, edge, x))
+
+
+# ----------------------------------------------------------------------
+# Stage blocks
+# ----------------------------------------------------------------------
+# Every instance is unrotated. Each pin climbs on Metal1 (collector up,
+# base down) or Metal2 (emitter) to a Metal3 track of its own, which runs
+# along the row to the Metal4 trunk of its net. The p devices use the
+# inner tracks and the n devices the outer ones, so the two sides never
+# share a track. p trunks leave the block upward and n trunks downward
+# and climb to TopMetal2 at the block edge. Tracks of one level must not
+# meet, which pin() checks.
+TRACKS = {"p": {"c": 1.65, "b": -1.65, "e": -0.45},
+          "n": {"c": 2.85, "b": -2.86, "e": 0.45}}
+HALF_TRACK = 0.21
+
+
+class Block:
+    def __init__(self, x, devices, trunks, low=()):
+        self.x = x
+        self.devices = devices          # (name, dx, dy, side, (c, b, e))
+        self.trunks = {net: x + dx for net, dx in trunks.items()}
+        self.low = set(low)             # internal nets with a Metal2 trunk
+        self.levels = {}
+
+    def trunk_metal(self, net):
+        return "Metal2" if net in self.low else "Metal4"
+
+    def pin(self, net, x, y):
+        trunk = self.trunks[net]
+        low, high = min(x, trunk) - 0.25, max(x, trunk) + 0.25
+        for other, left, right in self.levels.setdefault(round(y, 3), []):
+            if other != net and left < high + 0.21 and low < right + 0.21:
+                raise ValueError(f"tracks of {net} and {other} meet at y {y}")
+        self.levels[round(y, 3)].append((net, low, high))
+        draw("Metal3", low, y - HALF_TRACK, high, y + HALF_TRACK)
+        if net in self.low:
+            via(trunk - 0.25, y - HALF_TRACK, trunk + 0.25, y + HALF_TRACK, "Metal2", "Metal3")
+        else:
+            via(trunk - 0.25, y - HALF_TRACK, trunk + 0.25, y + HALF_TRACK, "Metal3", "Metal4")
+
+    def build(self):
+        for name, dx, dy, side, (collector, base, emitter) in self.devices:
+            x, y = self.x + dx, dy
+            place(top, NPN, x, y)
+            track = TRACKS[side]
+            level = y + track["c"]
+            draw("Metal1", x - 0.3, y + 1.01, x + 0.3, level + HALF_TRACK)
+            via(x - 0.25, level - HALF_TRACK, x + 0.25, level + HALF_TRACK, "Metal1", "Metal3")
+            self.pin(collector, x, level)
+            level = y + track["b"]
+            draw("Metal1", x - 0.3, level - HALF_TRACK, x + 0.3, y - 1.02)
+            via(x - 0.25, level - HALF_TRACK, x + 0.25, level + HALF_TRACK, "Metal1", "Metal3")
+            self.pin(base, x, level)
+            level = y + track["e"]
+            via(x - 0.25, level - HALF_TRACK, x + 0.25, level + HALF_TRACK, "Metal2", "Metal3")
+            self.pin(emitter, x, level)
+
+        # trunks, out through the block edge or between the rows
+        for net, trunk in self.trunks.items():
+            ys = [y for y, entries in self.levels.items() for entry in entries if entry[0] == net]
+            low, high = min(ys) - HALF_TRACK, max(ys) + HALF_TRACK
+            if net[-1] == "p" and net[:2] != "m2":
+                high = EXIT + 1.0 + HALF_TRACK
+            elif net[-1] == "n" and net[:2] != "m2":
+                low = -EXIT - 1.0 - HALF_TRACK
+            draw(self.trunk_metal(net), trunk - 0.25, low, trunk + 0.25, high)
+
+    def exit(self, net):
+        """Stack from the trunk top to TopMetal2 at the block edge, returns its centre."""
+        x = self.trunks[net]
+        y = EXIT + 1.0 if net[-1] == "p" else -EXIT - 1.0
+        via(x - 0.25, y - HALF_TRACK, x + 0.25, y + HALF_TRACK, "Metal4", "Metal5")
+        via(x - 1.0, y - 1.0, x + 1.0, y + 1.0, "Metal5", "TopMetal2")
+        return x, y
+
+    def tap(self, net, y):
+        """Trunk up to TopMetal2 between the rows, kept to the trunk width on Metal4."""
+        x = self.trunks[net]
+        via(x - 0.25, y - HALF_TRACK, x + 0.25, y + HALF_TRACK, "Metal4", "Metal5")
+        via(x - 0.95, y - 0.95, x + 0.95, y + 0.95, "Metal5", "TopMetal2")
+        return x
+
+
+def ties(xs, ys):
+    for x in xs:
+        for y in ys:
+            place(top, TAP, x - 0.39, y - 0.39)
+
+
+# Q1 and Q2: 3 x 3, p at (-1,-1) (1,0) (0,1) and n at (1,1) (-1,0) (0,-1),
+# both centroids at the centre; the free cells hold the substrate ties.
+GRID_P = [(-1, -1), (1, 0), (0, 1)]
+GRID_N = [(1, 1), (-1, 0), (0, -1)]
+GRID_FREE = [(-1, 1), (0, 0), (1, -1)]
+
+
+def stage1(prefix, c, b, e):
+    devices = []
+    for side, cells in (("p", GRID_P), ("n", GRID_N)):
+        for suffix, (i, j) in zip("abc", cells):
+            devices.append((f"x{prefix}{side}{suffix}", i * PX, j * PY, side,
+                            (c + side, b + side, e + side)))
+    return devices
+
+
+# The trunks sit under their strap lanes, p and n of a net 3 to 4 um
+# apart. The cb1 plate pairs stand between Q1 and Q2, so b2 takes the
+# Q2 edge next to them and o1 the edge next to Cm and stage 2.
+Q1 = Block(Q1_X, stage1("q1", "c1", "b1", "e1"),
+           {"b1p": -10, "b1n": -6, "e1p": -3, "e1n": 1, "c1p": 6, "c1n": 10})
+Q2 = Block(Q2_X, stage1("q2", "o1", "b2", "x1"),
+           {"b2n": -10, "b2p": -7, "x1p": -2, "x1n": 1.5, "o1p": 6, "o1n": 10})
+
+# Q3 and Q4: one cross-quad each in two rows, Q3 left and Q4 right next to
+# the cb2 plate pair. m2 joins Q3 collectors to Q4 emitters on Metal2
+# trunks between the middle columns, which leaves Metal4 to the nets
+# that leave the block.
+STAGE2_CELLS = [("xq3pa", 0, 1, "p", 3), ("xq3pb", 1, -1, "p", 3),
+                ("xq3na", 0, -1, "n", 3), ("xq3nb", 1, 1, "n", 3),
+                ("xq4pa", 2, 1, "p", 4), ("xq4pb", 3, -1, "p", 4),
+                ("xq4na", 2, -1, "n", 4), ("xq4nb", 3, 1, "n", 4)]
+stage2_devices = []
+for name, column, row, side, pair in STAGE2_CELLS:
+    nets = ("m2", "b3", "e3") if pair == 3 else ("o2", "b4", "m2")
+    stage2_devices.append((name, (column - 1.5) * PX, row * PY / 2, side,
+                           tuple(net + side for net in nets)))
+STAGE2 = Block(STAGE2_X, stage2_devices,
+               {"b3p": -13, "b3n": -9, "e3p": -6, "e3n": -2, "m2p": -0.6, "m2n": 0.6,
+                "o2p": 1.5, "o2n": 4.5, "b4p": 10.5, "b4n": 15.5}, low=("m2p", "m2n"))
+
+# pSD over the free cells and tie rows, so the device rings leave no notch
+PSD = layout.layer(14, 0)
+for block in (Q1, Q2, STAGE2):
+    block.build()
+for block in (Q1, Q2):
+    for i, j in GRID_FREE:
+        top.shapes(PSD).insert(rect(block.x + i * PX - 3.35, j * PY - 3.33, block.x + i * PX + 3.35, j * PY + 3.78))
+for sign in (1, -1):
+    edge = PY / 2 + 3.78 if sign > 0 else -PY / 2 - 3.33
+    top.shapes(PSD).insert(rect(STAGE2.x - 2 * PX, edge, STAGE2.x + 2 * PX, sign * (PY / 2 + 4.3 + 0.5)))
+for block in (Q1, Q2):
+    for i, j in GRID_FREE:
+        ties([block.x + i * PX], [j * PY])
+ties([STAGE2_X + (column - 1.5) * PX for column in range(4)], [PY / 2 + 4.3, -PY / 2 - 4.3])
+
+
+# ----------------------------------------------------------------------
+# Straps of the stage blocks
+# ----------------------------------------------------------------------
+EXITS = {}
+for block, nets in ((Q1, ("e1", "c1")), (Q2, ("x1", "o1")), (STAGE2, ("e3", "b3", "o2"))):
+    for net in nets:
+        for side, edge in (("p", TOP), ("n", BOTTOM)):
+            x, y = block.exit(net + side)
+            EXITS[net + side] = (x, y)
+            strap(net + side, x, y, edge)
+
+# common-base bases end on a pad at the block edge, next to the rail label
+for block, net, pair in ((Q2, "b2", CB1_X), (STAGE2, "b4", CB2_X)):
+    for side in "pn":
+        x, y = block.exit(net + side)
+        EXITS[net + side] = (x, y)
+        landing_end = (RING_OUTER + RING_INNER) / 2 + FEED_HIGH + 2.0
+        if pair > x:
+            reach = max(x + 1.0, pair - landing_end)
+            draw("TopMetal2", x - 1.0, y - 1.0, reach, y + 1.0)
+            spot = reach - 0.5
+        else:
+            reach = min(x - 1.0, pair + landing_end)
+            draw("TopMetal2", reach, y - 1.0, x + 1.0, y + 1.0)
+            spot = reach + 0.5
+        EXITS[net + side] = (spot, y)
+        label(net + side, spot, y + (0.9 if side == "p" else -0.9))
+
+
+# ----------------------------------------------------------------------
+# Input caps and b1
+# ----------------------------------------------------------------------
+# Cin has its top plate on b1. The strap leaves the top plate near the
+# edge, and the Q1 bases reach the plate on TopMetal2 from their exit.
+CIN = pcell("cmim", w="23.04u", l="23.04u")
+CIN_LOW = RING_EDGE - 0.54
+for side in "pn":
+    sign = 1 if side == "p" else -1
+    edge = TOP if side == "p" else BOTTOM
+    low = CIN_LOW if side == "p" else -CIN_LOW - 23.04
+    place(top, CIN, CIN_X, low)
+    inner = low if side == "p" else low + 23.04
+    outer = low + 23.04 if side == "p" else low
+
+    # bottom plate straight up to the input label on the edge
+    foot = outer - sign * 3.0
+    x = CIN_X - 2.5
+    draw("Metal5", x - 1.0, foot - 1.0, CIN_X + 0.5, foot + 1.0)
+    via(x - 1.0, foot - 1.0, x + 1.0, foot + 1.0, "Metal5", "TopMetal2")
+    draw("TopMetal2", x - 1.0, foot, x + 1.0, edge)
+    label("in" + side, x, edge - sign)
+    runs.append(("in" + side, "TopMetal2", abs(edge - foot)))
+
+    # strap off the top plate
+    foot = outer - sign * 3.0
+    x = CIN_X + 11.5
+    via(x - 2, foot - 1.2, x + 2, foot + 1.2, "TopMetal1", "TopMetal2")
+    strap("b1" + side, x, foot, edge)
+
+    # Q1 bases over to the top plate
+    x, y = Q1.exit("b1" + side)
+    pad_x = CIN_X + 20.5
+    pad_y = inner + sign * 1.2
+    via(pad_x - 2, pad_y - 1.0, pad_x + 2, pad_y + 1.0, "TopMetal1", "TopMetal2")
+    draw("TopMetal2", pad_x - 2, min(pad_y, y) - 1.0, x + 1.0, max(pad_y, y) + 1.0)
+    runs.append(("b1" + side, "TopMetal2", x - pad_x))
+
+
+# ----------------------------------------------------------------------
+# Interstage and output runs
+# ----------------------------------------------------------------------
+# o1 runs on TopMetal2 from the middle of the Q2 trunk to the top plate of
+# Cm, and b3 on Metal5 from the Cm bottom plate to the Q3 base trunk. o2
+# reaches Cout the same way, and outp leaves on TopMetal2.
+CM = pcell("cmim", w="2.66u", l="2.66u")
+COUT = pcell("cmim", w="2.53u", l="2.53u")
+for side in "pn":
+    sign = 1 if side == "p" else -1
+    y = sign * RUN_Y
+    for block, net, cap, size, x_cap in ((Q2, "o1", CM, 2.66, CM_X), (STAGE2, "o2", COUT, 2.53, COUT_X[side])):
+        x = block.tap(net + side, y)
+        place(top, cap, x_cap - size / 2, y - size / 2)
+        via(x_cap - 0.95, y - 0.95, x_cap + 0.95, y + 0.95, "TopMetal1", "TopMetal2")
+        draw("TopMetal2", x - 0.95, y - 1.0, x_cap + 0.95, y + 1.0)
+        runs.append((net + side, "TopMetal2", x_cap - x))
+    trunk = STAGE2.trunks["b3" + side]
+    draw("Metal5", CM_X, y - 0.4, trunk + 0.4, y + 0.4)
+    via(trunk - 0.25, y - HALF_TRACK, trunk + 0.25, y + HALF_TRACK, "Metal4", "Metal5")
+    runs.append(("b3" + side, "Metal5", trunk - CM_X))
+    # Cout bottom plate straight up to the output label on the edge
+    x = COUT_X[side]
+    edge = TOP if side == "p" else BOTTOM
+    foot = sign * (RUN_Y + 4.2)
+    draw("Metal5", x - 1.0, min(y, foot) - 1.0, x + 1.0, max(y, foot) + 1.0)
+    via(x - 1.0, foot - 1.0, x + 1.0, foot + 1.0, "Metal5", "TopMetal2")
+    draw("TopMetal2", x - 1.0, foot, x + 1.0, edge)
+    label("out" + side, x, edge - sign)
+
+
+# ----------------------------------------------------------------------
+# Mirrors and their bias risers
+# ----------------------------------------------------------------------
+# Each mirror sits on the axis beside the pair it feeds, under plates.
+# Its bb pin climbs to a TopMetal1 riser in a strap lane that crosses the
+# axis, because bb1 and bb3 are single nets labelled on both edges.
+MIRROR1, MIRROR1_PINS = mirror("snola_mirror1", 4, 4.29)
+MIRROR3, MIRROR3_PINS = mirror("snola_mirror3", 5, 3.88)
+mirror_y = -BLOCK_H / 2
+BB_FOOT = EXIT + 6.0
+
+for cell, pins, x, bb, riser, iref, iref_edge in (
+        (MIRROR1, MIRROR1_PINS, MIRROR1_X, "bb1", BB1_X, "iref1", LEFT),
+        (MIRROR3, MIRROR3_PINS, MIRROR3_X, "bb3", BB3_X, "iref3", RIGHT)):
+    place(top, cell, x, mirror_y)
+
+    pin = pins["bb"].moved(pya.DVector(x, mirror_y))
+    metal = "Metal4" if bb == "bb1" else "Metal5"
+    via(pin.left, BB_Y - 0.4, pin.right, BB_Y + 0.4, "Metal3", metal)
+    draw(metal, min(pin.left, riser), BB_Y - 0.4, max(pin.right, riser), BB_Y + 0.4)
+    via(riser - 0.95, BB_Y - 0.95, riser + 0.95, BB_Y + 0.95, metal, "TopMetal1")
+    draw("TopMetal1", riser - 1.0, -BB_FOOT - 1.0, riser + 1.0, BB_FOOT + 1.0)
+    runs.append((bb, metal, abs(riser - pin.center().x)))
+    for sign, edge in ((1, TOP), (-1, BOTTOM)):
+        via(riser - STRAP_W / 2, sign * BB_FOOT - 1.0, riser + STRAP_W / 2, sign * BB_FOOT + 1.0,
+            "TopMetal1", "TopMetal2")
+        strap(bb, riser, sign * BB_FOOT, edge)
+
+    # iref on Metal5 to the side edge
+    pin = pins["iref"].moved(pya.DVector(x, mirror_y))
+    draw("Metal3", pin.left, pin.bottom, pin.right, IREF_Y + 0.4)
+    via(pin.left, IREF_Y - 0.4, pin.right, IREF_Y + 0.4, "Metal3", "Metal5")
+    # The iref1 stack stands clear of the bb1 riser, and its TopMetal2
+    # reaches the edge over the riser.
+    pad = iref_edge + EDGE_STACK if iref_edge == LEFT else iref_edge - 2.0
+    draw("Metal5", min(pad, pin.left), IREF_Y - 0.4, max(pad + 2.0, pin.right), IREF_Y + 0.4)
+    draw("Metal5", pad, IREF_Y - 3.7, pad + 2.0, IREF_Y + 0.4)
+    via(pad, IREF_Y - 3.7, pad + 2.0, IREF_Y - 1.5, "Metal5", "TopMetal2")
+    draw("TopMetal2", min(pad, iref_edge), IREF_Y - 3.7, max(pad + 2.0, iref_edge), IREF_Y - 1.5)
+    label(iref, iref_edge + (1.0 if iref_edge == LEFT else -1.0), IREF_Y - 2.6)
+
+
+# ----------------------------------------------------------------------
+# Plate pairs, rails and feed resistors
+# ----------------------------------------------------------------------
+# The cb pairs turn their PLUS landing to the axis, next to the base pad
+# of their stage, and a TopMetal1 rail at the landing's near end joins
+# the two sides. The v pairs keep the landing on the edge and join down
+# their shared ring column. Each rsil feed sits on its rail.
+PAIR, PAIR_PINS = plate_pair("snola_plate_pair")
+CB_FEED, CB_FEED_PINS = feed_resistor("snola_feed_cb", 1.0, 1.57)
+V_FEED, V_FEED_PINS = feed_resistor("snola_feed_v", 8.0, 2.14)
+half = PAIR_PINS["half"]
+landing = PAIR_PINS["plus_top"]
+
+for x, net in ((CB1_X, "cb1"), (CB2_X, "cb2")):
+    place(top, PAIR, x, TOP - RING_BOX, pya.DTrans.M0)
+    place(top, PAIR, x, BOTTOM + RING_BOX)
+    # The rail and the labels take the landing end next to the base pads.
+    rail = x + landing.left if net == "cb2" else x + landing.right - STRAP_W
+    # The rail narrows where the o1 and o2 runs cross it.
+    draw("TopMetal1", rail, RUN_Y + 3.0, rail + STRAP_W, RING_EDGE + 0.5)
+    draw("TopMetal1", rail, -RING_EDGE - 0.5, rail + STRAP_W, -RUN_Y - 3.0)
+    draw("TopMetal1", rail + 1.0, -RUN_Y - 3.0, rail + 3.0, RUN_Y + 3.0)
+    spot = rail + 0.6 if net == "cb2" else rail + STRAP_W - 0.6
+    label(net, spot, RING_EDGE + 0.6)
+    label(net, spot, -RING_EDGE - 0.6)
+
+    # feed, low head on the rail, high head down to vb2
+    width = CB_FEED_PINS["low"].width() + 0.04
+    fx = rail + STRAP_W / 2 - width / 2
+    fy = -7.5
+    place(top, CB_FEED, fx, fy, pya.DTrans.M0)
+    low = CB_FEED_PINS["low"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
+    high = CB_FEED_PINS["high"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
+    centre = low.center()
+    via(centre.x - 0.95, centre.y - 0.95, centre.x + 0.95, centre.y + 0.95, "Metal2", "TopMetal1")
+    draw("Metal2", high.left, -SUPPLY_Y - 0.4, high.right, high.center().y)
+    place(top, TAP, fx + width + 1.0, fy - 2.0)
+
+for x, net, feed_x in ((V1_X, "v1", LEFT + 5.0), (V2_X, "v2", V2_X - 2.0)):
+    place(top, PAIR, x, RING_EDGE + RING_BOX)
+    place(top, PAIR, x, -RING_EDGE - RING_BOX, pya.DTrans.M0)
+    draw("TopMetal1", x - 2.0, -RING_EDGE - 0.5, x + 2.0, RING_EDGE + 0.5)
+    label(net, x - 15.5, TOP - 1)
+    label(net, x - 15.5, BOTTOM + 1)
+
+    # feed, high head up to vcc, low head to the rail on TopMetal1
+    fy = -1.0
+    place(top, V_FEED, feed_x, fy)
+    low = V_FEED_PINS["low"].moved(pya.DVector(feed_x, fy))
+    high = V_FEED_PINS["high"].moved(pya.DVector(feed_x, fy))
+    via(low.left + 1.0, low.bottom - 0.8, low.left + 5.0, low.top, "Metal2", "TopMetal1")
+    draw("TopMetal1", min(low.left + 1.0, x - 2.0), low.bottom - 0.8, max(low.left + 5.0, x + 2.0), low.top)
+    draw("Metal2", high.left, high.bottom, high.right, SUPPLY_Y + 0.4)
+    place(top, TAP, feed_x + 9.0, fy)
+
+# supply lines
+draw("Metal2", LEFT + 1.0, SUPPLY_Y - 0.4, RIGHT - 0.5, SUPPLY_Y + 0.4)
+draw("Metal2", CB1_X + landing.left, -SUPPLY_Y - 0.4, RIGHT - 0.5, -SUPPLY_Y + 0.4)
+VCC_PAD = 17.0
+draw("Metal2", RIGHT - 1.5, SUPPLY_Y - 0.4, RIGHT - 0.5, VCC_PAD + 1.2)
+via(RIGHT - 2.0, VCC_PAD - 1.2, RIGHT, VCC_PAD + 1.2, "Metal2", "TopMetal2")
+label("vcc", RIGHT - 1, VCC_PAD)
+draw("Metal2", RIGHT - 1.5, -VCC_PAD - 1.2, RIGHT - 0.5, -SUPPLY_Y + 0.4)
+via(RIGHT - 2.0, -VCC_PAD - 1.2, RIGHT, -VCC_PAD + 1.2, "Metal2", "TopMetal2")
+label("vb2", RIGHT - 1, -VCC_PAD)
+
+
+# ----------------------------------------------------------------------
+# Ground
+# ----------------------------------------------------------------------
+# The rings and the ties share the substrate. The labels sit on the v1
+# ring at the left edge and the v2 ring at the right edge.
+ring_y = RING_EDGE + RING_BOX - RING_OUTER
+draw("Metal1", LEFT, ring_y, V1_X - half + 1.0, ring_y + 2.0)
+via(LEFT + EDGE_STACK, ring_y, LEFT + EDGE_STACK + 2.0, ring_y + 1.9, "Metal1", "TopMetal2")
+draw("TopMetal2", LEFT, ring_y - 0.1, LEFT + EDGE_STACK + 2.0, ring_y + 1.9)
+label("gnd", LEFT + 1, ring_y + 1.0)
+draw("Metal1", V2_X + half - 1.0, ring_y, RIGHT - 3.0, ring_y + 2.0)
+
+# mirror ground bars down to the rings, and the rings of each end joined
+bar_y = mirror_y + GND_TOP
+draw("Metal1", MIRROR1_X - 1.8, -ring_y - 0.7, MIRROR1_X - 0.5, ring_y + 0.7)
+draw("Metal1", MIRROR1_X - 1.8, mirror_y, MIRROR1_X + 1.0, bar_y)
+draw("Metal1", V2_X + half - 1.5, -ring_y - 0.7, V2_X + half - 0.5, ring_y + 0.7)
+for x in (V2_X - half + 1.0, CB2_X + 6.0):
+    draw("Metal1", x, -ring_y - 0.7, x + 2.0, bar_y)
+via(RIGHT - 5.0, ring_y, RIGHT - 3.0, ring_y + 2.0, "Metal1", "TopMetal2")
+draw("TopMetal2", RIGHT - 5.0, ring_y, RIGHT, ring_y + 2.0)
+label("gnd", RIGHT - 1, ring_y + 1.0)
+
+
+# ----------------------------------------------------------------------
+# Coil port labels
+# ----------------------------------------------------------------------
+for net, foot, edge, x in straps:
+    label(net, x, edge - (1 if edge > 0 else -1))
+
+
+# ----------------------------------------------------------------------
+# Strap table and output
+# ----------------------------------------------------------------------
+# A strap runs from the centre of its exit stack, where the net leaves its
+# block or plate, to the edge. The plate rails v1 and v2 are labelled on
+# the plate landing itself. The common-base bases end on a pad, so their
+# whole path from the farthest base to the label is given.
+box = top.dbbox()
+print(f"core bounding box {box}, {box.width():.1f} x {box.height():.1f} um")
+print()
+print(f"{'strap':8s} {'x um':>8s} {'foot y um':>10s} {'drawn um':>9s} {'planned um':>11s}")
+planned = {"e1": 10.0, "e3": 10.0}
+rows = [(net, x, foot, abs(edge - foot)) for net, foot, edge, x in straps]
+rows += [(net, V1_X if net == "v1" else V2_X, edge, 0.0)
+         for net in ("v1", "v2") for edge in (TOP, BOTTOM)]
+for net, x, foot, length in sorted(rows, key=lambda row: (row[2] < 0, row[1])):
+    print(f"{net:8s} {x:8.2f} {foot:10.2f} {length:9.2f} {planned.get(net[:2], 15.0):11.2f}")
+
+print()
+print(f"{'base':8s} {'tracks um':>10s} {'trunk um':>9s} {'pad um':>7s} {'total um':>9s}")
+for block, net in ((Q2, "b2"), (STAGE2, "b4")):
+    for side in "pn":
+        name = net + side
+        trunk = block.trunks[name]
+        entries = [(y, left, right) for y, items in block.levels.items()
+                   for other, left, right in items if other == name]
+        tracks = max(right - left - 0.5 for _, left, right in entries)
+        far = max(abs(y - EXITS[name][1]) for y, _, _ in entries)
+        pad = abs(EXITS[name][0] - trunk)
+        print(f"{name:8s} {tracks:10.2f} {far:9.2f} {pad:7.2f} {tracks + far + pad:9.2f}")
+
+print()
+print("side runs inside the core, without inductance in the extraction")
+print(f"{'net':8s} {'metal':10s} {'um':>7s}")
+for net, metal, length in sorted(runs, key=lambda row: (row[0][-1] == "n", row[0])):
+    if length >= 5.0:
+        print(f"{net:8s} {metal:10s} {length:7.2f}")
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
