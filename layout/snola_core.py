@@ -535,12 +535,12 @@ for block, nets in ((Q1, ("e1", "c1")), (Q2, ("x1", "o1")), (STAGE2, ("e3", "b3"
             EXITS[net + side] = (x, y)
             strap(net + side, x, y, edge)
 
-# common-base bases end on a pad at the block edge, next to the rail label
+# common-base bases run on to the landing of their own plate pair
 for block, net, pair in ((Q2, "b2", CB1_X), (STAGE2, "b4", CB2_X)):
     for side in "pn":
         x, y = block.exit(net + side)
         EXITS[net + side] = (x, y)
-        landing_end = (RING_OUTER + RING_INNER) / 2 + FEED_HIGH + 2.0
+        landing_end = (RING_OUTER + RING_INNER) / 2 + FEED_HIGH - 2.0
         if pair > x:
             reach = max(x + 1.0, pair - landing_end)
             draw("TopMetal2", x - 1.0, y - 1.0, reach, y + 1.0)
@@ -550,7 +550,6 @@ for block, net, pair in ((Q2, "b2", CB1_X), (STAGE2, "b4", CB2_X)):
             draw("TopMetal2", reach, y - 1.0, x + 1.0, y + 1.0)
             spot = reach + 0.5
         EXITS[net + side] = (spot, y)
-        label(net + side, spot, y + (0.9 if side == "p" else -0.9))
 
 
 # ----------------------------------------------------------------------
