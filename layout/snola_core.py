@@ -165,6 +165,19 @@ def plate_pair(name):
     return cell, pins
 
 
+def single_plate(name, bar_left, bar_right):
+    """One 12 um rfcmim centred on the origin, PLUS feed down, MINUS up."""
+    cell = layout.create_cell(name)
+    plate = pcell("rfcmim", w="12u", l="12u", wfeed="10.8u")
+    place(cell, plate, PLATE / 2, -PLATE / 2, pya.DTrans.R90)
+
+    # MINUS tied to the ring, PLUS bar along the lower ring bar
+    via_stack(cell, pya.DBox(-PLATE / 2 + FEED_LOW, RING_INNER + PLATE / 2,
+                             PLATE / 2 - FEED_LOW, RING_OUTER + PLATE / 2), "Metal1", "Metal5")
+    shape(cell, "TopMetal1", pya.DBox(bar_left, -RING_OUTER - PLATE / 2, bar_right, -RING_INNER - PLATE / 2))
+    return cell
+
+
 def feed_resistor(name, width, length):
     """One rsil (b=0) with Metal2 pads on both heads."""
     cell = layout.create_cell(name)
@@ -357,9 +370,9 @@ V1_X       = 25.4       # plate pair centres
 MIRROR1_X  = 16.0
 CIN_X      = 51.5
 Q1_X       = 87.5
-CB1_X      = Q1_X + 37.5
-Q2_X       = CB1_X + 29.0
-STAGE2_X   = Q2_X + 29.0
+Q2_X       = Q1_X + 66.5
+CB1_X      = Q2_X - 27.26  # outer cb1 plates, clear of the x1 straps
+STAGE2_X   = Q2_X + 32.63
 CM_X       = Q2_X + 13.9   # between Q2 and stage 2
 CB2_X      = STAGE2_X + 34.5
 BB3_X      = CB2_X + 20.6  # over the ring of the cb2 pairs
@@ -395,8 +408,10 @@ HALF_TRACK = 0.21
 
 
 class Block:
-    def __init__(self, x, devices, trunks, low=()):
+    def __init__(self, x, devices, trunks, low=(), exit_y=EXIT + 1.0):
         self.x = x
+        self.exit_y = exit_y
+        self.stacks = []                # (net, x, level) of bases tied to a rail
         self.devices = devices          # (name, dx, dy, side, (c, b, e))
         self.trunks = {net: x + dx for net, dx in trunks.items()}
         self.low = set(low)             # internal nets with a Metal2 trunk
@@ -428,6 +443,23 @@ class Block:
             via(x - 0.25, level - HALF_TRACK, x + 0.25, level + HALF_TRACK, "Metal1", "Metal3")
             self.pin(collector, x, level)
             level = y + track["b"]
+            if base not in self.trunks:
+                # Rail bases climb straight to Metal5. The middle row drops
+                # its stack below the base, nearer the lower plate.
+                if dy == 0:
+                    level = MID_BASE_Y
+                draw("Metal1", x - 0.3, level - HALF_TRACK, x + 0.3, y - 1.02)
+                via(x - 0.25, level - HALF_TRACK, x + 0.25, level + HALF_TRACK, "Metal1", "Metal5")
+                self.levels.setdefault(round(level, 3), []).append((base, x - 0.25, x + 0.25))
+                self.stacks.append((base, x, level))
+                level = y + track["e"]
+                via(x - 0.25, level - HALF_TRACK, x + 0.25, level + HALF_TRACK, "Metal2", "Metal3")
+                self.pin(emitter, x, level)
+                level = y + track["c"]
+                draw("Metal1", x - 0.3, y + 1.01, x + 0.3, level + HALF_TRACK)
+                via(x - 0.25, level - HALF_TRACK, x + 0.25, level + HALF_TRACK, "Metal1", "Metal3")
+                self.pin(collector, x, level)
+                continue
             draw("Metal1", x - 0.3, level - HALF_TRACK, x + 0.3, y - 1.02)
             via(x - 0.25, level - HALF_TRACK, x + 0.25, level + HALF_TRACK, "Metal1", "Metal3")
             self.pin(base, x, level)
@@ -440,15 +472,15 @@ class Block:
             ys = [y for y, entries in self.levels.items() for entry in entries if entry[0] == net]
             low, high = min(ys) - HALF_TRACK, max(ys) + HALF_TRACK
             if net[-1] == "p" and net[:2] != "m2":
-                high = EXIT + 1.0 + HALF_TRACK
+                high = max(high, self.exit_y + HALF_TRACK)
             elif net[-1] == "n" and net[:2] != "m2":
-                low = -EXIT - 1.0 - HALF_TRACK
+                low = min(low, -self.exit_y - HALF_TRACK)
             draw(self.trunk_metal(net), trunk - 0.25, low, trunk + 0.25, high)
 
     def exit(self, net):
         """Stack from the trunk top to TopMetal2 at the block edge, returns its centre."""
         x = self.trunks[net]
-        y = EXIT + 1.0 if net[-1] == "p" else -EXIT - 1.0
+        y = self.exit_y if net[-1] == "p" else -self.exit_y
         via(x - 0.25, y - HALF_TRACK, x + 0.25, y + HALF_TRACK, "Metal4", "Metal5")
         via(x - 1.0, y - 1.0, x + 1.0, y + 1.0, "Metal5", "TopMetal2")
         return x, y
@@ -473,10 +505,19 @@ GRID_P = [(-1, -1), (1, 0), (0, 1)]
 GRID_N = [(1, 1), (-1, 0), (0, -1)]
 GRID_FREE = [(-1, 1), (0, 0), (1, -1)]
 
+# Q2 takes the mirror image, so its top row holds two bases under the
+# upper cb1 plate and its right column leaves room for the o1 exits.
+GRID_P2 = [(1, -1), (-1, 0), (0, 1)]
+GRID_N2 = [(-1, 1), (1, 0), (0, -1)]
+GRID_FREE2 = [(1, 1), (0, 0), (-1, -1)]
+MID_BASE_Y = -3.6        # middle-row rail base stack, between row tracks
+Q2_EXIT_Y  = 7.25        # Q2 exits, 1.64 below the cb1 PLUS bar
+STACK_W    = 1.0         # half width of a Metal5 base strip
 
-def stage1(prefix, c, b, e):
+
+def stage1(prefix, c, b, e, grid_p=GRID_P, grid_n=GRID_N):
     devices = []
-    for side, cells in (("p", GRID_P), ("n", GRID_N)):
+    for side, cells in (("p", grid_p), ("n", grid_n)):
         for suffix, (i, j) in zip("abc", cells):
             devices.append((f"x{prefix}{side}{suffix}", i * PX, j * PY, side,
                             (c + side, b + side, e + side)))
@@ -488,8 +529,8 @@ def stage1(prefix, c, b, e):
 # Q2 edge next to them and o1 the edge next to Cm and stage 2.
 Q1 = Block(Q1_X, stage1("q1", "c1", "b1", "e1"),
            {"b1p": -10, "b1n": -6, "e1p": -3, "e1n": 1, "c1p": 6, "c1n": 10})
-Q2 = Block(Q2_X, stage1("q2", "o1", "b2", "x1"),
-           {"b2n": -10, "b2p": -7, "x1p": -2, "x1n": 1.5, "o1p": 6, "o1n": 10})
+Q2 = Block(Q2_X, stage1("q2", "o1", "cb1", "x1", GRID_P2, GRID_N2),
+           {"x1p": -3.7, "x1n": -5.2, "o1p": 7.5, "o1n": 9.0}, exit_y=Q2_EXIT_Y)
 
 # Q3 and Q4: one cross-quad each in two rows, Q3 left and Q4 right next to
 # the cb2 plate pair. m2 joins Q3 collectors to Q4 emitters on Metal2
@@ -512,14 +553,14 @@ STAGE2 = Block(STAGE2_X, stage2_devices,
 PSD = layout.layer(14, 0)
 for block in (Q1, Q2, STAGE2):
     block.build()
-for block in (Q1, Q2):
-    for i, j in GRID_FREE:
+for block, free in ((Q1, GRID_FREE), (Q2, GRID_FREE2)):
+    for i, j in free:
         top.shapes(PSD).insert(rect(block.x + i * PX - 3.35, j * PY - 3.33, block.x + i * PX + 3.35, j * PY + 3.78))
 for sign in (1, -1):
     edge = PY / 2 + 3.78 if sign > 0 else -PY / 2 - 3.33
     top.shapes(PSD).insert(rect(STAGE2.x - 2 * PX, edge, STAGE2.x + 2 * PX, sign * (PY / 2 + 4.3 + 0.5)))
-for block in (Q1, Q2):
-    for i, j in GRID_FREE:
+for block, free in ((Q1, GRID_FREE), (Q2, GRID_FREE2)):
+    for i, j in free:
         ties([block.x + i * PX], [j * PY])
 ties([STAGE2_X + (column - 1.5) * PX for column in range(4)], [PY / 2 + 4.3, -PY / 2 - 4.3])
 
@@ -527,16 +568,23 @@ ties([STAGE2_X + (column - 1.5) * PX for column in range(4)], [PY / 2 + 4.3, -PY
 # ----------------------------------------------------------------------
 # Straps of the stage blocks
 # ----------------------------------------------------------------------
+# The x1 and o1 straps stand beside the cb1 plates over Q2.
+STRAP_X = {"x1": Q2_X - RING_BOX - PLATE / 2 - STRAP_W / 2,
+           "o1": Q2_X + RING_BOX + PLATE / 2 + STRAP_W / 2}
 EXITS = {}
 for block, nets in ((Q1, ("e1", "c1")), (Q2, ("x1", "o1")), (STAGE2, ("e3", "b3", "o2"))):
     for net in nets:
         for side, edge in (("p", TOP), ("n", BOTTOM)):
             x, y = block.exit(net + side)
             EXITS[net + side] = (x, y)
-            strap(net + side, x, y, edge)
+            lane = STRAP_X.get(net, x)
+            if lane != x:
+                draw("TopMetal2", min(x, lane) - 1.0, y - 1.0, max(x, lane) + 1.0, y + 1.0)
+                runs.append((net + side, "TopMetal2", abs(lane - x)))
+            strap(net + side, lane, y, edge)
 
 # common-base bases run on to the landing of their own plate pair
-for block, net, pair in ((Q2, "b2", CB1_X), (STAGE2, "b4", CB2_X)):
+for block, net, pair in ((STAGE2, "b4", CB2_X),):
     for side in "pn":
         x, y = block.exit(net + side)
         EXITS[net + side] = (x, y)
@@ -603,9 +651,15 @@ for side in "pn":
     sign = 1 if side == "p" else -1
     y = sign * RUN_Y
     for block, net, cap, size, x_cap in ((Q2, "o1", CM, 2.66, CM_X), (STAGE2, "o2", COUT, 2.53, COUT_X[side])):
-        x = block.tap(net + side, y)
         place(top, cap, x_cap - size / 2, y - size / 2)
         via(x_cap - 0.95, y - 0.95, x_cap + 0.95, y + 0.95, "TopMetal1", "TopMetal2")
+        if block is Q2:
+            # Cm hangs from the o1 strap lane, which already passes over it.
+            x = block.trunks[net + side]
+            draw("TopMetal2", x_cap - 1.0, min(y - sign, EXITS[net + side][1]), x_cap + 1.0, max(y - sign, EXITS[net + side][1]))
+            runs.append((net + side, "TopMetal2", x_cap - x + abs(EXITS[net + side][1] - y)))
+            continue
+        x = block.tap(net + side, y)
         draw("TopMetal2", x - 0.95, y - 1.0, x_cap + 0.95, y + 1.0)
         runs.append((net + side, "TopMetal2", x_cap - x))
     trunk = STAGE2.trunks["b3" + side]
@@ -677,7 +731,7 @@ V_FEED, V_FEED_PINS = feed_resistor("snola_feed_v", 8.0, 2.14)
 half = PAIR_PINS["half"]
 landing = PAIR_PINS["plus_top"]
 
-for x, net in ((CB1_X, "cb1"), (CB2_X, "cb2")):
+for x, net in ((CB2_X, "cb2"),):
     place(top, PAIR, x, TOP - RING_BOX, pya.DTrans.M0)
     place(top, PAIR, x, BOTTOM + RING_BOX)
     # The rail and the labels take the landing end next to the base pads.
@@ -718,6 +772,57 @@ for x, net, feed_x in ((V1_X, "v1", LEFT + 5.0), (V2_X, "v2", V2_X - 2.0)):
     draw("TopMetal1", min(low.left + 1.0, x - 2.0), low.bottom - 0.8, max(low.left + 5.0, x + 2.0), low.top)
     draw("Metal2", high.left, high.bottom, high.right, SUPPLY_Y + 0.4)
     place(top, TAP, feed_x + 9.0, fy)
+
+# ----------------------------------------------------------------------
+# cb1 plates over Q2
+# ----------------------------------------------------------------------
+# One plate above and one below Q2 turn their PLUS bar to the block, and
+# every Q2 base climbs on a Metal5 strip straight to the nearer bar. The
+# outer cb1 plates stand left of the x1 straps, joined by a TopMetal1
+# rail across the axis, which carries the feed and a Metal5 link to Q2.
+HALF_BOX   = RING_BOX + PLATE / 2
+BLOCK_TOP  = PY + 3.78
+BLOCK_LOW  = -PY - 3.33
+CB1_UP     = single_plate("snola_plate_cb1_up", -8.5, PLATE / 2 - PLATE_TM1)
+CB1_DOWN   = single_plate("snola_plate_cb1_down", -8.5, 6.95)
+CB1_OUT    = single_plate("snola_plate_cb1_out", -HALF_BOX + 0.33, PLATE / 2 - PLATE_TM1)
+place(top, CB1_UP, Q2_X, BLOCK_TOP + HALF_BOX)
+place(top, CB1_DOWN, Q2_X, BLOCK_LOW - HALF_BOX, pya.DTrans.M0)
+place(top, CB1_OUT, CB1_X, RING_EDGE + HALF_BOX)
+place(top, CB1_OUT, CB1_X, -RING_EDGE - HALF_BOX, pya.DTrans.M0)
+
+# base strips, left column and middle column through the whole block
+BAR_UP = (BLOCK_TOP + 0.2, BLOCK_TOP + 1.8)
+BAR_DOWN = (BLOCK_LOW - 1.8, BLOCK_LOW - 0.2)
+for left, right, bars in ((-8.5, -6.45, (BAR_UP, BAR_DOWN)), (-STACK_W, STACK_W, (BAR_UP, BAR_DOWN)),
+                          (5.0, 6.95, (BAR_DOWN,))):
+    low = BAR_DOWN[0]
+    high = BAR_UP[1] if BAR_UP in bars else MID_BASE_Y + HALF_TRACK
+    draw("Metal5", Q2_X + left, low, Q2_X + right, high)
+    for bar in bars:
+        via(Q2_X + left, bar[0], Q2_X + right, bar[1], "Metal5", "TopMetal1")
+
+# rail, link and feed
+rail = CB1_X - STRAP_W / 2
+draw("TopMetal1", rail, -RING_EDGE - 2.0, rail + STRAP_W, RING_EDGE + 2.0)
+via(rail + 0.2, -0.8, rail + STRAP_W - 0.2, 0.8, "Metal5", "TopMetal1")
+draw("Metal5", rail + 0.2, -0.6, Q2_X - 6.45, 0.6)
+width = CB_FEED_PINS["low"].width() + 0.04
+fx = rail + STRAP_W / 2 - width / 2
+fy = -7.5
+place(top, CB_FEED, fx, fy, pya.DTrans.M0)
+low = CB_FEED_PINS["low"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
+high = CB_FEED_PINS["high"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
+centre = low.center()
+via(centre.x - 0.95, centre.y - 0.95, centre.x + 0.95, centre.y + 0.95, "Metal2", "TopMetal1")
+draw("Metal2", high.left, -SUPPLY_Y - 0.4, high.right, high.center().y)
+place(top, TAP, fx + width + 1.0, fy - 2.0)
+
+# cb1 label on the edge, up the ring of the outer plate
+spot = CB1_X - HALF_BOX + 0.33
+via(spot, RING_EDGE + 0.1, spot + 2.0, RING_EDGE + 2.0, "TopMetal1", "TopMetal2")
+draw("TopMetal2", spot, RING_EDGE + 0.1, spot + 2.0, TOP)
+label("cb1", spot + 1.0, TOP - 1.0)
 
 # supply lines
 draw("Metal2", LEFT + 1.0, SUPPLY_Y - 0.4, RIGHT - 0.5, SUPPLY_Y + 0.4)
@@ -782,7 +887,9 @@ for net, x, foot, length in sorted(rows, key=lambda row: (row[2] < 0, row[1])):
 
 print()
 print(f"{'base':8s} {'tracks um':>10s} {'trunk um':>9s} {'pad um':>7s} {'total um':>9s}")
-for block, net in ((Q2, "b2"), (STAGE2, "b4")):
+print(f"cb1      farthest Q2 base stack to the PLUS bar "
+      f"{max(BLOCK_TOP - y if y > 0 else y - BLOCK_LOW for _, _, y in Q2.stacks):.2f} um")
+for block, net in ((STAGE2, "b4"),):
     for side in "pn":
         name = net + side
         trunk = block.trunks[name]
