@@ -385,11 +385,18 @@ straps = []             # (net, foot y, edge y, x) for the length table
 runs = []               # (net, metal, um) of side runs inside the core
 
 
+STRAP_MAX = {"e1": 10.0, "e3": 10.0}
+
+
 def strap(net, x, foot, edge):
-    """TopMetal2 strap from the centre of its exit stack to the edge."""
+    """TopMetal2 strap from the centre of its exit stack towards the edge.
+
+    A strap stops at its planned length, and its label sits at the bottom
+    of the notch that this leaves in the outline."""
     sign = 1 if edge > foot else -1
-    draw("TopMetal2", x - STRAP_W / 2, foot - sign * 1.0, x + STRAP_W / 2, edge)
-    straps.append((net, foot, edge, x))
+    end = foot + sign * min(abs(edge - foot), STRAP_MAX.get(net[:2], 15.0))
+    draw("TopMetal2", x - STRAP_W / 2, foot - sign * 1.0, x + STRAP_W / 2, end)
+    straps.append((net, foot, end, x))
 
 
 # ----------------------------------------------------------------------
