@@ -374,10 +374,11 @@ Q2_X       = Q1_X + 66.5
 CB1_X      = Q2_X - 27.26  # outer cb1 plates, clear of the x1 straps
 STAGE2_X   = Q2_X + 32.63
 CM_X       = Q2_X + 13.9   # between Q2 and stage 2
-CB2_X      = STAGE2_X + 34.5
-BB3_X      = CB2_X + 20.6  # over the ring of the cb2 pairs
-MIRROR3_X  = CB2_X - 6.0
-COUT_X     = {"p": STAGE2_X + 6.5, "n": STAGE2_X + 11.5}   # under the out lanes
+O2_X       = STAGE2_X + 20.33  # o2 strap lane and Cout, beside the cb2 plates
+OUT_X      = O2_X + 5.0        # output lane
+CB2_X      = STAGE2_X + 37.96  # outer cb2 plates, right of the output lane
+BB3_X      = CB2_X + 20.6
+MIRROR3_X  = CB2_X + 4.0   # clear of the cb2 feed on the rail
 V2_X       = MIRROR3_X + 63.8
 RIGHT      = V2_X + 25.2
 
@@ -553,8 +554,8 @@ for name, column, row, side, pair in STAGE2_CELLS:
     stage2_devices.append((name, (column - 1.5) * PX, row * PY / 2, side,
                            tuple(net + side for net in nets)))
 STAGE2 = Block(STAGE2_X, stage2_devices,
-               {"b3p": -13, "b3n": -9, "e3p": -6, "e3n": -2, "m2p": -0.6, "m2n": 0.6,
-                "o2p": 1.5, "o2n": 4.5, "b4p": 10.5, "b4n": 15.5}, low=("m2p", "m2n"))
+               {"b3p": -13.5, "b3n": -12, "e3p": -6.5, "e3n": -8, "m2p": -0.6, "m2n": 0.6,
+                "o2p": 13.0, "o2n": 14.5}, low=("m2p", "m2n"))
 
 # pSD over the free cells and tie rows, so the device rings leave no notch
 PSD = layout.layer(14, 0)
@@ -563,13 +564,15 @@ for block in (Q1, Q2, STAGE2):
 for block, free in ((Q1, GRID_FREE), (Q2, GRID_FREE2)):
     for i, j in free:
         top.shapes(PSD).insert(rect(block.x + i * PX - 3.35, j * PY - 3.33, block.x + i * PX + 3.35, j * PY + 3.78))
+# The cb2 plates abut Q4, so only the Q3 columns keep their tie rows.
+Q4_X = STAGE2.x + PX
 for sign in (1, -1):
     edge = PY / 2 + 3.78 if sign > 0 else -PY / 2 - 3.33
-    top.shapes(PSD).insert(rect(STAGE2.x - 2 * PX, edge, STAGE2.x + 2 * PX, sign * (PY / 2 + 4.3 + 0.5)))
+    top.shapes(PSD).insert(rect(STAGE2.x - 2 * PX, edge, Q4_X - RING_BOX - PLATE / 2, sign * (PY / 2 + 4.3 + 0.5)))
 for block, free in ((Q1, GRID_FREE), (Q2, GRID_FREE2)):
     for i, j in free:
         ties([block.x + i * PX], [j * PY])
-ties([STAGE2_X + (column - 1.5) * PX for column in range(4)], [PY / 2 + 4.3, -PY / 2 - 4.3])
+ties([STAGE2_X - 1.5 * PX], [PY / 2 + 4.3, -PY / 2 - 4.3])
 
 
 # ----------------------------------------------------------------------
@@ -577,9 +580,10 @@ ties([STAGE2_X + (column - 1.5) * PX for column in range(4)], [PY / 2 + 4.3, -PY
 # ----------------------------------------------------------------------
 # The x1 and o1 straps stand beside the cb1 plates over Q2.
 STRAP_X = {"x1": Q2_X - RING_BOX - PLATE / 2 - STRAP_W / 2,
-           "o1": Q2_X + RING_BOX + PLATE / 2 + STRAP_W / 2}
+           "o1": Q2_X + RING_BOX + PLATE / 2 + STRAP_W / 2,
+           "b3": STAGE2_X - 13.0, "e3": STAGE2_X - 7.0}
 EXITS = {}
-for block, nets in ((Q1, ("e1", "c1")), (Q2, ("x1", "o1")), (STAGE2, ("e3", "b3", "o2"))):
+for block, nets in ((Q1, ("e1", "c1")), (Q2, ("x1", "o1")), (STAGE2, ("e3", "b3"))):
     for net in nets:
         for side, edge in (("p", TOP), ("n", BOTTOM)):
             x, y = block.exit(net + side)
@@ -589,23 +593,6 @@ for block, nets in ((Q1, ("e1", "c1")), (Q2, ("x1", "o1")), (STAGE2, ("e3", "b3"
                 draw("TopMetal2", min(x, lane) - 1.0, y - 1.0, max(x, lane) + 1.0, y + 1.0)
                 runs.append((net + side, "TopMetal2", abs(lane - x)))
             strap(net + side, lane, y, edge)
-
-# common-base bases run on to the landing of their own plate pair
-for block, net, pair in ((STAGE2, "b4", CB2_X),):
-    for side in "pn":
-        x, y = block.exit(net + side)
-        EXITS[net + side] = (x, y)
-        landing_end = (RING_OUTER + RING_INNER) / 2 + FEED_HIGH - 2.0
-        if pair > x:
-            reach = max(x + 1.0, pair - landing_end)
-            draw("TopMetal2", x - 1.0, y - 1.0, reach, y + 1.0)
-            spot = reach - 0.5
-        else:
-            reach = min(x - 1.0, pair + landing_end)
-            draw("TopMetal2", reach, y - 1.0, x + 1.0, y + 1.0)
-            spot = reach + 0.5
-        EXITS[net + side] = (spot, y)
-
 
 # ----------------------------------------------------------------------
 # Input caps and b1
@@ -657,7 +644,7 @@ COUT = pcell("cmim", w="2.53u", l="2.53u")
 for side in "pn":
     sign = 1 if side == "p" else -1
     y = sign * RUN_Y
-    for block, net, cap, size, x_cap in ((Q2, "o1", CM, 2.66, CM_X), (STAGE2, "o2", COUT, 2.53, COUT_X[side])):
+    for block, net, cap, size, x_cap in ((Q2, "o1", CM, 2.66, CM_X), (STAGE2, "o2", COUT, 2.53, O2_X)):
         place(top, cap, x_cap - size / 2, y - size / 2)
         via(x_cap - 0.95, y - 0.95, x_cap + 0.95, y + 0.95, "TopMetal1", "TopMetal2")
         if block is Q2:
@@ -667,20 +654,20 @@ for side in "pn":
             runs.append((net + side, "TopMetal2", x_cap - x + abs(EXITS[net + side][1] - y)))
             continue
         x = block.tap(net + side, y)
-        draw("TopMetal2", x - 0.95, y - 1.0, x_cap + 0.95, y + 1.0)
+        draw("TopMetal2", x - 0.95, y - 1.0, x_cap + 1.0, y + 1.0)
         runs.append((net + side, "TopMetal2", x_cap - x))
+        strap(net + side, x_cap, y, TOP if side == "p" else BOTTOM)
     trunk = STAGE2.trunks["b3" + side]
     draw("Metal5", CM_X, y - 0.4, trunk + 0.4, y + 0.4)
     via(trunk - 0.25, y - HALF_TRACK, trunk + 0.25, y + HALF_TRACK, "Metal4", "Metal5")
     runs.append(("b3" + side, "Metal5", trunk - CM_X))
-    # Cout bottom plate straight up to the output label on the edge
-    x = COUT_X[side]
-    edge = TOP if side == "p" else BOTTOM
-    foot = sign * (RUN_Y + 4.2)
-    draw("Metal5", x - 1.0, min(y, foot) - 1.0, x + 1.0, max(y, foot) + 1.0)
-    via(x - 1.0, foot - 1.0, x + 1.0, foot + 1.0, "Metal5", "TopMetal2")
-    draw("TopMetal2", x - 1.0, foot, x + 1.0, edge)
-    label("out" + side, x, edge - sign)
+    # Cout bottom plate out to the output lane beside the o2 strap
+    draw("Metal5", O2_X, y - 1.0, OUT_X + 1.0, y + 1.0)
+    via(OUT_X - 1.0, y - 1.0, OUT_X + 1.0, y + 1.0, "Metal5", "TopMetal2")
+    end = y + sign * 15.0
+    draw("TopMetal2", OUT_X - 1.0, y, OUT_X + 1.0, end)
+    label("out" + side, OUT_X, end - sign)
+    runs.append(("out" + side, "Metal5", OUT_X - O2_X))
 
 
 # ----------------------------------------------------------------------
@@ -737,31 +724,6 @@ CB_FEED, CB_FEED_PINS = feed_resistor("snola_feed_cb", 1.0, 1.57)
 V_FEED, V_FEED_PINS = feed_resistor("snola_feed_v", 8.0, 2.14)
 half = PAIR_PINS["half"]
 landing = PAIR_PINS["plus_top"]
-
-for x, net in ((CB2_X, "cb2"),):
-    place(top, PAIR, x, TOP - RING_BOX, pya.DTrans.M0)
-    place(top, PAIR, x, BOTTOM + RING_BOX)
-    # The rail and the labels take the landing end next to the base pads.
-    rail = x + landing.left if net == "cb2" else x + landing.right - STRAP_W
-    # The rail narrows where the o1 and o2 runs cross it.
-    draw("TopMetal1", rail, RUN_Y + 3.0, rail + STRAP_W, RING_EDGE + 0.5)
-    draw("TopMetal1", rail, -RING_EDGE - 0.5, rail + STRAP_W, -RUN_Y - 3.0)
-    draw("TopMetal1", rail + 1.0, -RUN_Y - 3.0, rail + 3.0, RUN_Y + 3.0)
-    spot = rail + 0.6 if net == "cb2" else rail + STRAP_W - 0.6
-    label(net, spot, RING_EDGE + 0.6)
-    label(net, spot, -RING_EDGE - 0.6)
-
-    # feed, low head on the rail, high head down to vb2
-    width = CB_FEED_PINS["low"].width() + 0.04
-    fx = rail + STRAP_W / 2 - width / 2
-    fy = -7.5
-    place(top, CB_FEED, fx, fy, pya.DTrans.M0)
-    low = CB_FEED_PINS["low"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
-    high = CB_FEED_PINS["high"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
-    centre = low.center()
-    via(centre.x - 0.95, centre.y - 0.95, centre.x + 0.95, centre.y + 0.95, "Metal2", "TopMetal1")
-    draw("Metal2", high.left, -SUPPLY_Y - 0.4, high.right, high.center().y)
-    place(top, TAP, fx + width + 1.0, fy - 2.0)
 
 for x, net, feed_x in ((V1_X, "v1", LEFT + 5.0), (V2_X, "v2", V2_X - 2.0)):
     place(top, PAIR, x, RING_EDGE + RING_BOX)
@@ -831,6 +793,46 @@ via(spot, RING_EDGE + 0.1, spot + 2.0, RING_EDGE + 2.0, "TopMetal1", "TopMetal2"
 draw("TopMetal2", spot, RING_EDGE + 0.1, spot + 2.0, TOP)
 label("cb1", spot + 1.0, TOP - 1.0)
 
+
+# ----------------------------------------------------------------------
+# cb2 plates over Q4
+# ----------------------------------------------------------------------
+# The same arrangement on the Q4 half of stage 2. Its outer plates stand
+# right of the output lane, over mirror 3.
+Q4_TOP = PY / 2 + 3.78
+Q4_LOW = -PY / 2 - 3.33
+CB2_UP = single_plate("snola_plate_cb2", -(PLATE / 2 - PLATE_TM1), PLATE / 2 - PLATE_TM1)
+CB2_OUT = single_plate("snola_plate_cb2_out", -(PLATE / 2 - PLATE_TM1), HALF_BOX - 0.33)
+place(top, CB2_UP, Q4_X, Q4_TOP + HALF_BOX)
+place(top, CB2_UP, Q4_X, Q4_LOW - HALF_BOX, pya.DTrans.M0)
+place(top, CB2_OUT, CB2_X, RING_EDGE + HALF_BOX)
+place(top, CB2_OUT, CB2_X, -RING_EDGE - HALF_BOX, pya.DTrans.M0)
+bar_up = (Q4_TOP + 0.2, Q4_TOP + 1.8)
+bar_down = (Q4_LOW - 1.8, Q4_LOW - 0.2)
+for column in (-PX / 2, PX / 2):
+    x = Q4_X + column
+    draw("Metal5", x - STACK_W, bar_down[0], x + STACK_W, bar_up[1])
+    for bar in (bar_up, bar_down):
+        via(x - STACK_W, bar[0], x + STACK_W, bar[1], "Metal5", "TopMetal1")
+
+rail = CB2_X - STRAP_W / 2
+draw("TopMetal1", rail, -RING_EDGE - 2.0, rail + STRAP_W, RING_EDGE + 2.0)
+via(rail + 0.2, -0.8, rail + STRAP_W - 0.2, 0.8, "Metal5", "TopMetal1")
+draw("Metal5", Q4_X + PX / 2, -0.6, rail + STRAP_W - 0.2, 0.6)
+fx = rail + STRAP_W / 2 - width / 2
+place(top, CB_FEED, fx, fy, pya.DTrans.M0)
+low = CB_FEED_PINS["low"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
+high = CB_FEED_PINS["high"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
+centre = low.center()
+via(centre.x - 0.95, centre.y - 0.95, centre.x + 0.95, centre.y + 0.95, "Metal2", "TopMetal1")
+draw("Metal2", high.left, -SUPPLY_Y - 0.4, high.right, high.center().y)
+place(top, TAP, fx + width + 1.0, fy - 2.0)
+
+spot = CB2_X + HALF_BOX - 2.33
+via(spot, RING_EDGE + 0.1, spot + 2.0, RING_EDGE + 2.0, "TopMetal1", "TopMetal2")
+draw("TopMetal2", spot, RING_EDGE + 0.1, spot + 2.0, TOP)
+label("cb2", spot + 1.0, TOP - 1.0)
+
 # supply lines
 draw("Metal2", LEFT + 1.0, SUPPLY_Y - 0.4, RIGHT - 0.5, SUPPLY_Y + 0.4)
 draw("Metal2", CB1_X + landing.left, -SUPPLY_Y - 0.4, RIGHT - 0.5, -SUPPLY_Y + 0.4)
@@ -896,7 +898,9 @@ print()
 print(f"{'base':8s} {'tracks um':>10s} {'trunk um':>9s} {'pad um':>7s} {'total um':>9s}")
 print(f"cb1      farthest Q2 base stack to the PLUS bar "
       f"{max(BLOCK_TOP - y if y > 0 else y - BLOCK_LOW for _, _, y in Q2.stacks):.2f} um")
-for block, net in ((STAGE2, "b4"),):
+print(f"cb2      farthest Q4 base stack to the PLUS bar "
+      f"{max(Q4_TOP - y if y > 0 else y - Q4_LOW for _, _, y in STAGE2.stacks):.2f} um")
+for block, net in ():
     for side in "pn":
         name = net + side
         trunk = block.trunks[name]
