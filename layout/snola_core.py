@@ -89,7 +89,11 @@ def place(parent, child, x, y, trans=pya.DTrans.R0):
     return parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(trans, pya.DVector(x, y))))
 
 
+LABELS = {}
+
+
 def label(text, x, y, layer="TopMetal2"):
+    LABELS.setdefault(text, []).append((x, y))
     number, _ = LAYERS[layer]
     top.shapes(layout.layer(number, 25)).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
 
@@ -365,8 +369,8 @@ EDGE_STACK = 4.7        # left-edge stacks, clear of the bb1 riser
 IREF_Y     = 10.735
 SUPPLY_Y   = 11.145
 
-BB1_X      = 2.0        # bb1 riser and straps on the left edge
-V1_X       = 25.4       # plate pair centres
+BB1_X      = 45.0       # bb1 riser, beside the inp lane
+V1_X       = 21.3       # plate pair centre
 MIRROR1_X  = 16.0
 CIN_X      = 51.5
 Q1_X       = 87.5
@@ -376,27 +380,28 @@ STAGE2_X   = Q2_X + 32.63
 CM_X       = Q2_X + 13.9   # between Q2 and stage 2
 O2_X       = STAGE2_X + 20.33  # o2 strap lane and Cout, beside the cb2 plates
 OUT_X      = O2_X + 5.0        # output lane
-CB2_X      = STAGE2_X + 37.96  # outer cb2 plates, right of the output lane
+V2_TAB_X   = OUT_X + 4.0       # v2 label, 9 um from the o2 label
+V2_X       = V2_TAB_X + 1.0 + PLATE + RING_BOX   # v2 pair, turned, landing to the left
+CB2_X      = V2_X + RING_BOX + 1.0 + RING_BOX + PLATE / 2   # outer cb2 plates
 BB3_X      = CB2_X + 20.6
 MIRROR3_X  = CB2_X + 4.0   # clear of the cb2 feed on the rail
-V2_X       = MIRROR3_X + 63.8
-RIGHT      = V2_X + 25.2
+RIGHT      = MIRROR3_X + 66.5
 
 straps = []             # (net, foot y, edge y, x) for the length table
 runs = []               # (net, metal, um) of side runs inside the core
 
 
-STRAP_MAX = {"e1": 10.0, "e3": 10.0}
+STRAP_MAX = {"e1": 10.0, "e3": 10.0, "bb": 45.0}
 
 
-def strap(net, x, foot, edge):
+def strap(net, x, foot, edge, width=STRAP_W):
     """TopMetal2 strap from the centre of its exit stack towards the edge.
 
     A strap stops at its planned length, and its label sits at the bottom
     of the notch that this leaves in the outline."""
     sign = 1 if edge > foot else -1
     end = foot + sign * min(abs(edge - foot), STRAP_MAX.get(net[:2], 15.0))
-    draw("TopMetal2", x - STRAP_W / 2, foot - sign * 1.0, x + STRAP_W / 2, end)
+    draw("TopMetal2", x - width / 2, foot - sign * 1.0, x + width / 2, end)
     straps.append((net, foot, end, x))
 
 
@@ -618,9 +623,9 @@ for side in "pn":
     label("in" + side, x, edge - sign)
     runs.append(("in" + side, "TopMetal2", abs(edge - foot)))
 
-    # strap off the top plate
+    # strap off the top plate, next to the bb1 label
     foot = outer - sign * 3.0
-    x = CIN_X + 11.5
+    x = CIN_X + 3.0
     via(x - 2, foot - 1.2, x + 2, foot + 1.2, "TopMetal1", "TopMetal2")
     strap("b1" + side, x, foot, edge)
 
@@ -690,13 +695,20 @@ for cell, pins, x, bb, riser, iref, iref_edge in (
     metal = "Metal4" if bb == "bb1" else "Metal5"
     via(pin.left, BB_Y - 0.4, pin.right, BB_Y + 0.4, "Metal3", metal)
     draw(metal, min(pin.left, riser), BB_Y - 0.4, max(pin.right, riser), BB_Y + 0.4)
-    via(riser - 0.95, BB_Y - 0.95, riser + 0.95, BB_Y + 0.95, metal, "TopMetal1")
-    draw("TopMetal1", riser - 1.0, -BB_FOOT - 1.0, riser + 1.0, BB_FOOT + 1.0)
     runs.append((bb, metal, abs(riser - pin.center().x)))
-    for sign, edge in ((1, TOP), (-1, BOTTOM)):
-        via(riser - STRAP_W / 2, sign * BB_FOOT - 1.0, riser + STRAP_W / 2, sign * BB_FOOT + 1.0,
-            "TopMetal1", "TopMetal2")
-        strap(bb, riser, sign * BB_FOOT, edge)
+    if bb == "bb1":
+        # bb1 climbs on TopMetal2 from the pin, over the mirror's TopMetal1
+        # feed, and its stack stays below the iref1 line.
+        via(riser - 1.0, BB_Y - 1.5, riser + 1.0, BB_Y + 0.4, metal, "TopMetal2")
+        for edge in (TOP, BOTTOM):
+            strap(bb, riser, BB_Y, edge, 2.0)
+    else:
+        via(riser - 0.95, BB_Y - 0.95, riser + 0.95, BB_Y + 0.95, metal, "TopMetal1")
+        draw("TopMetal1", riser - 1.0, -BB_FOOT - 1.0, riser + 1.0, BB_FOOT + 1.0)
+        for sign, edge in ((1, TOP), (-1, BOTTOM)):
+            via(riser - STRAP_W / 2, sign * BB_FOOT - 1.0, riser + STRAP_W / 2, sign * BB_FOOT + 1.0,
+                "TopMetal1", "TopMetal2")
+            strap(bb, riser, sign * BB_FOOT, edge)
 
     # iref on Metal5 to the side edge
     pin = pins["iref"].moved(pya.DVector(x, mirror_y))
@@ -725,7 +737,7 @@ V_FEED, V_FEED_PINS = feed_resistor("snola_feed_v", 8.0, 2.14)
 half = PAIR_PINS["half"]
 landing = PAIR_PINS["plus_top"]
 
-for x, net, feed_x in ((V1_X, "v1", LEFT + 5.0), (V2_X, "v2", V2_X - 2.0)):
+for x, net, feed_x in ((V1_X, "v1", LEFT + 5.0),):
     place(top, PAIR, x, RING_EDGE + RING_BOX)
     place(top, PAIR, x, -RING_EDGE - RING_BOX, pya.DTrans.M0)
     draw("TopMetal1", x - 2.0, -RING_EDGE - 0.5, x + 2.0, RING_EDGE + 0.5)
@@ -833,6 +845,30 @@ via(spot, RING_EDGE + 0.1, spot + 2.0, RING_EDGE + 2.0, "TopMetal1", "TopMetal2"
 draw("TopMetal2", spot, RING_EDGE + 0.1, spot + 2.0, TOP)
 label("cb2", spot + 1.0, TOP - 1.0)
 
+# ----------------------------------------------------------------------
+# v2 plates beside the o2 strap
+# ----------------------------------------------------------------------
+# The v2 pair is turned a quarter, so its landing runs down its left
+# side. A tab takes v2 to a label level with the o2 label, a TopMetal1
+# rail joins the two pairs across the axis and carries the feed.
+V2_Y = RING_EDGE + half
+landing_x = V2_X - PLATE - RING_BOX
+for sign in (1, -1):
+    place(top, PAIR, V2_X, sign * V2_Y, pya.DTrans.R90)
+    y = sign * (RUN_Y + 15.0)
+    draw("TopMetal2", V2_TAB_X - 1.0, y - 1.0, landing_x + 1.0, y + 1.0)
+    label("v2", V2_TAB_X, y)
+draw("TopMetal1", landing_x + 0.3, -V2_Y + 15.0, landing_x + 4.3, V2_Y - 15.0)
+feed_x = landing_x + 5.0
+fy = -1.0
+place(top, V_FEED, feed_x, fy)
+low = V_FEED_PINS["low"].moved(pya.DVector(feed_x, fy))
+high = V_FEED_PINS["high"].moved(pya.DVector(feed_x, fy))
+via(low.left + 1.0, low.bottom - 0.8, low.left + 5.0, low.top, "Metal2", "TopMetal1")
+draw("TopMetal1", landing_x + 0.3, low.bottom - 0.8, low.left + 5.0, low.top)
+draw("Metal2", high.left, high.bottom, high.right, SUPPLY_Y + 0.4)
+place(top, TAP, feed_x + 9.0, fy)
+
 # supply lines
 draw("Metal2", LEFT + 1.0, SUPPLY_Y - 0.4, RIGHT - 0.5, SUPPLY_Y + 0.4)
 draw("Metal2", CB1_X + landing.left, -SUPPLY_Y - 0.4, RIGHT - 0.5, -SUPPLY_Y + 0.4)
@@ -851,22 +887,20 @@ label("vb2", RIGHT - 1, -VCC_PAD)
 # The rings and the ties share the substrate. The labels sit on the v1
 # ring at the left edge and the v2 ring at the right edge.
 ring_y = RING_EDGE + RING_BOX - RING_OUTER
-draw("Metal1", LEFT, ring_y, V1_X - half + 1.0, ring_y + 2.0)
-via(LEFT + EDGE_STACK, ring_y, LEFT + EDGE_STACK + 2.0, ring_y + 1.9, "Metal1", "TopMetal2")
-draw("TopMetal2", LEFT, ring_y - 0.1, LEFT + EDGE_STACK + 2.0, ring_y + 1.9)
-label("gnd", LEFT + 1, ring_y + 1.0)
-draw("Metal1", V2_X + half - 1.0, ring_y, RIGHT - 3.0, ring_y + 2.0)
+# label on a TopMetal2 bar out to the MINUS pads of the v1 pair
+edge_x = V1_X - half
+draw("TopMetal2", edge_x, ring_y + 0.2, V1_X - half + RING_BOX + 4.0, ring_y + 2.2)
+label("gnd", edge_x + 0.5, ring_y + 1.2)
 
 # mirror ground bars down to the rings, and the rings of each end joined
 bar_y = mirror_y + GND_TOP
 draw("Metal1", MIRROR1_X - 1.8, -ring_y - 0.7, MIRROR1_X - 0.5, ring_y + 0.7)
 draw("Metal1", MIRROR1_X - 1.8, mirror_y, MIRROR1_X + 1.0, bar_y)
-draw("Metal1", V2_X + half - 1.5, -ring_y - 0.7, V2_X + half - 0.5, ring_y + 0.7)
-for x in (V2_X - half + 1.0, CB2_X + 6.0):
-    draw("Metal1", x, -ring_y - 0.7, x + 2.0, bar_y)
-via(RIGHT - 5.0, ring_y, RIGHT - 3.0, ring_y + 2.0, "Metal1", "TopMetal2")
-draw("TopMetal2", RIGHT - 5.0, ring_y, RIGHT, ring_y + 2.0)
-label("gnd", RIGHT - 1, ring_y + 1.0)
+draw("Metal1", CB2_X + 6.0, -ring_y - 0.7, CB2_X + 8.0, bar_y)
+draw("Metal1", MIRROR3_X + BLOCK_W - 1.0, mirror_y, RIGHT - 3.0, bar_y)
+via(RIGHT - 5.0, mirror_y, RIGHT - 3.0, mirror_y + 2.0, "Metal1", "TopMetal2")
+draw("TopMetal2", RIGHT - 5.0, mirror_y, RIGHT, mirror_y + 2.0)
+label("gnd", RIGHT - 1, mirror_y + 1.0)
 
 
 # ----------------------------------------------------------------------
@@ -889,8 +923,8 @@ print()
 print(f"{'strap':8s} {'x um':>8s} {'foot y um':>10s} {'drawn um':>9s} {'planned um':>11s}")
 planned = {"e1": 10.0, "e3": 10.0}
 rows = [(net, x, foot, abs(edge - foot)) for net, foot, edge, x in straps]
-rows += [(net, V1_X if net == "v1" else V2_X, edge, 0.0)
-         for net in ("v1", "v2") for edge in (TOP, BOTTOM)]
+rows += [("v1", V1_X, edge, 0.0) for edge in (TOP, BOTTOM)]
+rows += [("v2", V2_TAB_X, sign * (RUN_Y + 15.0), landing_x - V2_TAB_X) for sign in (1, -1)]
 for net, x, foot, length in sorted(rows, key=lambda row: (row[2] < 0, row[1])):
     print(f"{net:8s} {x:8.2f} {foot:10.2f} {length:9.2f} {planned.get(net[:2], 15.0):11.2f}")
 
@@ -910,6 +944,15 @@ for block, net in ():
         far = max(abs(y - EXITS[name][1]) for y, _, _ in entries)
         pad = abs(EXITS[name][0] - trunk)
         print(f"{name:8s} {tracks:10.2f} {far:9.2f} {pad:7.2f} {tracks + far + pad:9.2f}")
+
+print()
+print("coil labels, distance between the two ends of each coil")
+for first, second in (("b1", "bb1"), ("c1", "x1"), ("o1", "v1"), ("b3", "bb3"), ("o2", "v2")):
+    for side, sign in (("p", 1), ("n", -1)):
+        a = [point for point in LABELS[first + side if first[:2] != "bb" else first] if point[1] * sign > 0]
+        b = [point for point in LABELS[second + side if second[0] in "cx" else second] if point[1] * sign > 0]
+        gap = min(math.hypot(p[0] - q[0], p[1] - q[1]) for p in a for q in b)
+        print(f"{first + side:5s} {second + (side if second[0] in 'cx' else ''):5s} {gap:7.2f} um")
 
 print()
 print("side runs inside the core, without inductance in the extraction")
