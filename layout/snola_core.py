@@ -374,8 +374,8 @@ V1_X       = 21.3       # plate pair centre
 MIRROR1_X  = 16.0
 CIN_X      = 51.5
 Q1_X       = 87.5
-Q2_X       = Q1_X + 66.5
-CB1_X      = Q2_X - 27.26  # outer cb1 plates, clear of the x1 straps
+Q2_X       = Q1_X + 24.1   # 4 um gap for the cb1 feed
+CB1_FEED_X = Q2_X - 12.55
 STAGE2_X   = Q2_X + 32.63
 CM_X       = Q2_X + 13.9   # between Q2 and stage 2
 O2_X       = STAGE2_X + 20.33  # o2 strap lane and Cout, beside the cb2 plates
@@ -541,7 +541,7 @@ def stage1(prefix, c, b, e, grid_p=GRID_P, grid_n=GRID_N):
 # apart. The cb1 plate pairs stand between Q1 and Q2, so b2 takes the
 # Q2 edge next to them and o1 the edge next to Cm and stage 2.
 Q1 = Block(Q1_X, stage1("q1", "c1", "b1", "e1"),
-           {"b1p": -10, "b1n": -6, "e1p": -3, "e1n": 1, "c1p": 6, "c1n": 10})
+           {"b1p": -10, "b1n": -7.5, "e1p": -3, "e1n": -1.53, "c1p": 4.47, "c1n": 3.5})
 Q2 = Block(Q2_X, stage1("q2", "o1", "cb1", "x1", GRID_P2, GRID_N2),
            {"x1p": -3.7, "x1n": -5.2, "o1p": 7.5, "o1n": 9.0}, exit_y=Q2_EXIT_Y)
 
@@ -584,7 +584,9 @@ ties([STAGE2_X - 1.5 * PX], [PY / 2 + 4.3, -PY / 2 - 4.3])
 # Straps of the stage blocks
 # ----------------------------------------------------------------------
 # The x1 and o1 straps stand beside the cb1 plates over Q2.
-STRAP_X = {"x1": Q2_X - RING_BOX - PLATE / 2 - STRAP_W / 2,
+STRAP_X = {"c1": Q2_X - RING_BOX - PLATE / 2 - 2.0 - 1.5 * STRAP_W,
+           "e1": Q2_X - RING_BOX - PLATE / 2 - 4.0 - 2.5 * STRAP_W,
+           "x1": Q2_X - RING_BOX - PLATE / 2 - STRAP_W / 2,
            "o1": Q2_X + RING_BOX + PLATE / 2 + STRAP_W / 2,
            "b3": STAGE2_X - 13.0, "e3": STAGE2_X - 7.0}
 EXITS = {}
@@ -764,13 +766,15 @@ for x, net, feed_x in ((V1_X, "v1", LEFT + 5.0),):
 HALF_BOX   = RING_BOX + PLATE / 2
 BLOCK_TOP  = PY + 3.78
 BLOCK_LOW  = -PY - 3.33
-CB1_UP     = single_plate("snola_plate_cb1_up", -8.5, PLATE / 2 - PLATE_TM1)
-CB1_DOWN   = single_plate("snola_plate_cb1_down", -8.5, 6.95)
-CB1_OUT    = single_plate("snola_plate_cb1_out", -HALF_BOX + 0.33, PLATE / 2 - PLATE_TM1)
-place(top, CB1_UP, Q2_X, BLOCK_TOP + HALF_BOX)
-place(top, CB1_DOWN, Q2_X, BLOCK_LOW - HALF_BOX, pya.DTrans.M0)
-place(top, CB1_OUT, CB1_X, RING_EDGE + HALF_BOX)
-place(top, CB1_OUT, CB1_X, -RING_EDGE - HALF_BOX, pya.DTrans.M0)
+CB1_UP     = single_plate("snola_plate_cb1_up", -9.63, PLATE / 2 - PLATE_TM1)
+CB1_DOWN   = single_plate("snola_plate_cb1_down", -9.63, 6.95)
+CB1_OUT    = single_plate("snola_plate_cb1_out", -9.63, PLATE / 2 - PLATE_TM1)
+inner_y = BLOCK_TOP + HALF_BOX
+outer_y = inner_y + 2 * HALF_BOX + 0.6
+place(top, CB1_UP, Q2_X, inner_y)
+place(top, CB1_DOWN, Q2_X, -inner_y + BLOCK_TOP + BLOCK_LOW, pya.DTrans.M0)
+place(top, CB1_OUT, Q2_X, outer_y)
+place(top, CB1_OUT, Q2_X, -outer_y + BLOCK_TOP + BLOCK_LOW, pya.DTrans.M0)
 
 # base strips, left column and middle column through the whole block
 BAR_UP = (BLOCK_TOP + 0.2, BLOCK_TOP + 1.8)
@@ -783,27 +787,26 @@ for left, right, bars in ((-8.5, -6.45, (BAR_UP, BAR_DOWN)), (-STACK_W, STACK_W,
     for bar in bars:
         via(Q2_X + left, bar[0], Q2_X + right, bar[1], "Metal5", "TopMetal1")
 
-# rail, link and feed
-rail = CB1_X - STRAP_W / 2
-draw("TopMetal1", rail, -RING_EDGE - 2.0, rail + STRAP_W, RING_EDGE + 2.0)
-via(rail + 0.2, -0.8, rail + STRAP_W - 0.2, 0.8, "Metal5", "TopMetal1")
-draw("Metal5", rail + 0.2, -0.6, Q2_X - 6.45, 0.6)
+# outer plates joined on TopMetal2 over the inner ring, cb1 label at the top
+join = (Q2_X - 9.6, Q2_X - 7.6)
+for sign, inner_bar in ((1, BAR_UP), (-1, BAR_DOWN)):
+    outer_bar = (inner_bar[0] + sign * (2 * HALF_BOX + 0.6), inner_bar[1] + sign * (2 * HALF_BOX + 0.6))
+    for bar in (inner_bar, outer_bar):
+        via(join[0], bar[0] - 0.15, join[1], bar[1] + 0.2, "TopMetal1", "TopMetal2")
+    end = outer_y + HALF_BOX if sign > 0 else -outer_y - HALF_BOX + BLOCK_TOP + BLOCK_LOW
+    draw("TopMetal2", join[0], inner_bar[0] - 0.05 if sign > 0 else end, join[1], end if sign > 0 else inner_bar[1] + 0.05)
+    label("cb1", join[0] + 1.0, end - sign)
+
+# feed in the gap between Q1 and Q2, cb1 head to the left strip
 width = CB_FEED_PINS["low"].width() + 0.04
-fx = rail + STRAP_W / 2 - width / 2
-fy = -7.5
+fx = CB1_FEED_X - width / 2
+fy = 0.0
 place(top, CB_FEED, fx, fy, pya.DTrans.M0)
 low = CB_FEED_PINS["low"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
 high = CB_FEED_PINS["high"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
-centre = low.center()
-via(centre.x - 0.95, centre.y - 0.95, centre.x + 0.95, centre.y + 0.95, "Metal2", "TopMetal1")
+via(low.left, low.bottom, low.right, low.top, "Metal2", "Metal5")
+draw("Metal5", low.left, low.bottom, Q2_X - 6.45, low.top)
 draw("Metal2", high.left, -SUPPLY_Y - 0.4, high.right, high.center().y)
-place(top, TAP, fx + width + 1.0, fy - 2.0)
-
-# cb1 label on the edge, up the ring of the outer plate
-spot = CB1_X - HALF_BOX + 0.33
-via(spot, RING_EDGE + 0.1, spot + 2.0, RING_EDGE + 2.0, "TopMetal1", "TopMetal2")
-draw("TopMetal2", spot, RING_EDGE + 0.1, spot + 2.0, TOP)
-label("cb1", spot + 1.0, TOP - 1.0)
 
 
 # ----------------------------------------------------------------------
@@ -832,6 +835,7 @@ draw("TopMetal1", rail, -RING_EDGE - 2.0, rail + STRAP_W, RING_EDGE + 2.0)
 via(rail + 0.2, -0.8, rail + STRAP_W - 0.2, 0.8, "Metal5", "TopMetal1")
 draw("Metal5", Q4_X + PX / 2, -0.6, rail + STRAP_W - 0.2, 0.6)
 fx = rail + STRAP_W / 2 - width / 2
+fy = -7.5
 place(top, CB_FEED, fx, fy, pya.DTrans.M0)
 low = CB_FEED_PINS["low"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
 high = CB_FEED_PINS["high"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
@@ -871,7 +875,7 @@ place(top, TAP, feed_x + 9.0, fy)
 
 # supply lines
 draw("Metal2", LEFT + 1.0, SUPPLY_Y - 0.4, RIGHT - 0.5, SUPPLY_Y + 0.4)
-draw("Metal2", CB1_X + landing.left, -SUPPLY_Y - 0.4, RIGHT - 0.5, -SUPPLY_Y + 0.4)
+draw("Metal2", CB1_FEED_X - 0.5, -SUPPLY_Y - 0.4, RIGHT - 0.5, -SUPPLY_Y + 0.4)
 VCC_PAD = 17.0
 draw("Metal2", RIGHT - 1.5, SUPPLY_Y - 0.4, RIGHT - 0.5, VCC_PAD + 1.2)
 via(RIGHT - 2.0, VCC_PAD - 1.2, RIGHT, VCC_PAD + 1.2, "Metal2", "TopMetal2")
