@@ -376,14 +376,15 @@ CIN_X      = 51.5
 Q1_X       = 87.5
 Q2_X       = Q1_X + 24.1   # 4 um gap for the cb1 feed
 CB1_FEED_X = Q2_X - 12.55
-STAGE2_X   = Q2_X + 32.63
-CM_X       = Q2_X + 13.9   # between Q2 and stage 2
+STAGE2_X   = Q2_X + 36.63  # room for the bb3 label between o1 and b3
+CM_X       = Q2_X + 14.9   # between Q2 and stage 2
+CM_Y       = 5.5           # Cm just under the o1 lane
+BB3_LANE   = STAGE2_X - 18.0
 O2_X       = STAGE2_X + 20.33  # o2 strap lane and Cout, beside the cb2 plates
 OUT_X      = O2_X + 5.0        # output lane
 V2_TAB_X   = OUT_X + 4.0       # v2 label, 9 um from the o2 label
 V2_X       = V2_TAB_X + 1.0 + PLATE + RING_BOX   # v2 pair, turned, landing to the left
 CB2_X      = V2_X + RING_BOX + 1.0 + RING_BOX + PLATE / 2   # outer cb2 plates
-BB3_X      = CB2_X + 20.6
 MIRROR3_X  = CB2_X + 4.0   # clear of the cb2 feed on the rail
 RIGHT      = MIRROR3_X + 66.5
 
@@ -652,12 +653,14 @@ for side in "pn":
     sign = 1 if side == "p" else -1
     y = sign * RUN_Y
     for block, net, cap, size, x_cap in ((Q2, "o1", CM, 2.66, CM_X), (STAGE2, "o2", COUT, 2.53, O2_X)):
+        y = sign * (CM_Y if block is Q2 else RUN_Y)
         place(top, cap, x_cap - size / 2, y - size / 2)
         via(x_cap - 0.95, y - 0.95, x_cap + 0.95, y + 0.95, "TopMetal1", "TopMetal2")
         if block is Q2:
             # Cm hangs from the o1 strap lane, which already passes over it.
             x = block.trunks[net + side]
-            draw("TopMetal2", x_cap - 1.0, min(y - sign, EXITS[net + side][1]), x_cap + 1.0, max(y - sign, EXITS[net + side][1]))
+            foot = EXITS[net + side][1] + sign * 1.0
+            draw("TopMetal2", x_cap - 1.0, min(y - sign, foot), x_cap + 1.0, max(y - sign, foot))
             runs.append((net + side, "TopMetal2", x_cap - x + abs(EXITS[net + side][1] - y)))
             continue
         x = block.tap(net + side, y)
@@ -665,9 +668,11 @@ for side in "pn":
         runs.append((net + side, "TopMetal2", x_cap - x))
         strap(net + side, x_cap, y, TOP if side == "p" else BOTTOM)
     trunk = STAGE2.trunks["b3" + side]
+    y = sign * CM_Y
     draw("Metal5", CM_X, y - 0.4, trunk + 0.4, y + 0.4)
     via(trunk - 0.25, y - HALF_TRACK, trunk + 0.25, y + HALF_TRACK, "Metal4", "Metal5")
     runs.append(("b3" + side, "Metal5", trunk - CM_X))
+    y = sign * RUN_Y
     # Cout bottom plate out to the output lane beside the o2 strap
     draw("Metal5", O2_X, y - 1.0, OUT_X + 1.0, y + 1.0)
     via(OUT_X - 1.0, y - 1.0, OUT_X + 1.0, y + 1.0, "Metal5", "TopMetal2")
@@ -690,27 +695,38 @@ BB_FOOT = EXIT + 6.0
 
 for cell, pins, x, bb, riser, iref, iref_edge in (
         (MIRROR1, MIRROR1_PINS, MIRROR1_X, "bb1", BB1_X, "iref1", LEFT),
-        (MIRROR3, MIRROR3_PINS, MIRROR3_X, "bb3", BB3_X, "iref3", RIGHT)):
+        (MIRROR3, MIRROR3_PINS, MIRROR3_X, "bb3", None, "iref3", RIGHT)):
     place(top, cell, x, mirror_y)
 
     pin = pins["bb"].moved(pya.DVector(x, mirror_y))
     metal = "Metal4" if bb == "bb1" else "Metal5"
-    via(pin.left, BB_Y - 0.4, pin.right, BB_Y + 0.4, "Metal3", metal)
-    draw(metal, min(pin.left, riser), BB_Y - 0.4, max(pin.right, riser), BB_Y + 0.4)
-    runs.append((bb, metal, abs(riser - pin.center().x)))
-    if bb == "bb1":
+    if bb == "bb3":
+        # bb3 runs left on Metal5 over stage 2 to a TopMetal1 riser in the
+        # gap between the o1 and b3 straps. It carries only the base
+        # current, and its RF ground is the bulk plate outside the core.
+        line = BB_Y + 0.4
+        riser = (BB3_LANE + 0.1, BB3_LANE + 1.74)
+        via(pin.left, BB_Y - 0.4, pin.right, BB_Y + 0.4, "Metal3", "Metal5")
+        draw("Metal5", pin.left, BB_Y - 0.4, pin.right, line + 0.4)
+        draw("Metal5", riser[0], line - 0.4, pin.right, line + 0.4)
+        via(riser[0], line - 0.65, riser[1], line + 0.65, "Metal5", "TopMetal1")
+        top_y = EXIT + 1.0 + 15.0
+        draw("TopMetal1", riser[0], -top_y, riser[1], top_y)
+        runs.append((bb, "Metal5", pin.right - BB3_LANE))
+        for sign in (1, -1):
+            end = sign * top_y
+            via(BB3_LANE - 1.0, min(end, end - sign * 2.0), BB3_LANE + 1.0, max(end, end - sign * 2.0),
+                "TopMetal1", "TopMetal2")
+            label(bb, BB3_LANE, end - sign)
+    else:
+        via(pin.left, BB_Y - 0.4, pin.right, BB_Y + 0.4, "Metal3", metal)
+        draw(metal, min(pin.left, riser), BB_Y - 0.4, max(pin.right, riser), BB_Y + 0.4)
+        runs.append((bb, metal, abs(riser - pin.center().x)))
         # bb1 climbs on TopMetal2 from the pin, over the mirror's TopMetal1
         # feed, and its stack stays below the iref1 line.
         via(riser - 1.0, BB_Y - 1.5, riser + 1.0, BB_Y + 0.4, metal, "TopMetal2")
         for edge in (TOP, BOTTOM):
             strap(bb, riser, BB_Y, edge, 2.0)
-    else:
-        via(riser - 0.95, BB_Y - 0.95, riser + 0.95, BB_Y + 0.95, metal, "TopMetal1")
-        draw("TopMetal1", riser - 1.0, -BB_FOOT - 1.0, riser + 1.0, BB_FOOT + 1.0)
-        for sign, edge in ((1, TOP), (-1, BOTTOM)):
-            via(riser - STRAP_W / 2, sign * BB_FOOT - 1.0, riser + STRAP_W / 2, sign * BB_FOOT + 1.0,
-                "TopMetal1", "TopMetal2")
-            strap(bb, riser, sign * BB_FOOT, edge)
 
     # iref on Metal5 to the side edge
     pin = pins["iref"].moved(pya.DVector(x, mirror_y))
@@ -822,7 +838,7 @@ place(top, CB2_UP, Q4_X, Q4_TOP + HALF_BOX)
 place(top, CB2_UP, Q4_X, Q4_LOW - HALF_BOX, pya.DTrans.M0)
 place(top, CB2_OUT, CB2_X, RING_EDGE + HALF_BOX)
 place(top, CB2_OUT, CB2_X, -RING_EDGE - HALF_BOX, pya.DTrans.M0)
-bar_up = (Q4_TOP + 0.2, Q4_TOP + 1.8)
+bar_up = (Q4_TOP + 0.05, Q4_TOP + 1.35)     # low in the bar, under the bb3 line
 bar_down = (Q4_LOW - 1.8, Q4_LOW - 0.2)
 for column in (-PX / 2, PX / 2):
     x = Q4_X + column
