@@ -384,8 +384,8 @@ O2_X       = STAGE2_X + 20.33  # o2 strap lane and Cout, beside the cb2 plates
 OUT_X      = O2_X + 5.0        # output lane
 V2_TAB_X   = OUT_X + 4.0       # v2 label, 9 um from the o2 label
 V2_X       = V2_TAB_X + 1.0 + PLATE + RING_BOX   # v2 pair, turned, landing to the left
-CB2_X      = V2_X + RING_BOX + 1.0 + RING_BOX + PLATE / 2   # outer cb2 plates
-MIRROR3_X  = CB2_X + 4.0   # clear of the cb2 feed on the rail
+MIRROR3_X  = V2_X - PLATE - RING_BOX + 16.0   # under the v2 pairs, right of their feed
+CB2_FEED_X = STAGE2_X + 17.0
 RIGHT      = MIRROR3_X + 66.5
 
 straps = []             # (net, foot y, edge y, x) for the length table
@@ -828,16 +828,16 @@ draw("Metal2", high.left, -SUPPLY_Y - 0.4, high.right, high.center().y)
 # ----------------------------------------------------------------------
 # cb2 plates over Q4
 # ----------------------------------------------------------------------
-# The same arrangement on the Q4 half of stage 2. Its outer plates stand
-# right of the output lane, over mirror 3.
+# The same arrangement on the Q4 half of stage 2, with the feed on the
+# axis between Q4 and the o2 lane.
 Q4_TOP = PY / 2 + 3.78
 Q4_LOW = -PY / 2 - 3.33
-CB2_UP = single_plate("snola_plate_cb2", -(PLATE / 2 - PLATE_TM1), PLATE / 2 - PLATE_TM1)
-CB2_OUT = single_plate("snola_plate_cb2_out", -(PLATE / 2 - PLATE_TM1), HALF_BOX - 0.33)
-place(top, CB2_UP, Q4_X, Q4_TOP + HALF_BOX)
-place(top, CB2_UP, Q4_X, Q4_LOW - HALF_BOX, pya.DTrans.M0)
-place(top, CB2_OUT, CB2_X, RING_EDGE + HALF_BOX)
-place(top, CB2_OUT, CB2_X, -RING_EDGE - HALF_BOX, pya.DTrans.M0)
+CB2_UP = single_plate("snola_plate_cb2", -9.63, PLATE / 2 - PLATE_TM1)
+inner_y = Q4_TOP + HALF_BOX
+outer_y = inner_y + 2 * HALF_BOX + 0.6
+for cell, centre in ((CB2_UP, inner_y), (CB2_UP, outer_y)):
+    place(top, cell, Q4_X, centre)
+    place(top, cell, Q4_X, -centre + Q4_TOP + Q4_LOW, pya.DTrans.M0)
 bar_up = (Q4_TOP + 0.05, Q4_TOP + 1.35)     # low in the bar, under the bb3 line
 bar_down = (Q4_LOW - 1.8, Q4_LOW - 0.2)
 for column in (-PX / 2, PX / 2):
@@ -846,24 +846,24 @@ for column in (-PX / 2, PX / 2):
     for bar in (bar_up, bar_down):
         via(x - STACK_W, bar[0], x + STACK_W, bar[1], "Metal5", "TopMetal1")
 
-rail = CB2_X - STRAP_W / 2
-draw("TopMetal1", rail, -RING_EDGE - 2.0, rail + STRAP_W, RING_EDGE + 2.0)
-via(rail + 0.2, -0.8, rail + STRAP_W - 0.2, 0.8, "Metal5", "TopMetal1")
-draw("Metal5", Q4_X + PX / 2, -0.6, rail + STRAP_W - 0.2, 0.6)
-fx = rail + STRAP_W / 2 - width / 2
-fy = -7.5
+join = (Q4_X - 9.6, Q4_X - 7.6)
+for sign, edge in ((1, Q4_TOP), (-1, Q4_LOW)):
+    inner_bar = (edge + 0.05, edge + 2.0) if sign > 0 else (edge - 2.0, edge - 0.05)
+    shift = sign * (2 * HALF_BOX + 0.6)
+    for bar in (inner_bar, (inner_bar[0] + shift, inner_bar[1] + shift)):
+        via(join[0], bar[0], join[1], bar[1], "TopMetal1", "TopMetal2")
+    end = edge + sign * (4 * HALF_BOX + 0.6)
+    draw("TopMetal2", join[0], min(inner_bar[0], end), join[1], max(inner_bar[1], end))
+    label("cb2", join[0] + 1.0, end - sign)
+
+fx = CB2_FEED_X - width / 2
+fy = 0.0
 place(top, CB_FEED, fx, fy, pya.DTrans.M0)
 low = CB_FEED_PINS["low"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
 high = CB_FEED_PINS["high"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
-centre = low.center()
-via(centre.x - 0.95, centre.y - 0.95, centre.x + 0.95, centre.y + 0.95, "Metal2", "TopMetal1")
+via(low.left, low.bottom, low.right, low.top, "Metal2", "Metal5")
+draw("Metal5", Q4_X + PX / 2, low.bottom, low.right, low.top)
 draw("Metal2", high.left, -SUPPLY_Y - 0.4, high.right, high.center().y)
-place(top, TAP, fx + width + 1.0, fy - 2.0)
-
-spot = CB2_X + HALF_BOX - 2.33
-via(spot, RING_EDGE + 0.1, spot + 2.0, RING_EDGE + 2.0, "TopMetal1", "TopMetal2")
-draw("TopMetal2", spot, RING_EDGE + 0.1, spot + 2.0, TOP)
-label("cb2", spot + 1.0, TOP - 1.0)
 
 # ----------------------------------------------------------------------
 # v2 plates beside the o2 strap
@@ -916,7 +916,6 @@ label("gnd", edge_x + 0.5, ring_y + 1.2)
 bar_y = mirror_y + GND_TOP
 draw("Metal1", MIRROR1_X - 1.8, -ring_y - 0.7, MIRROR1_X - 0.5, ring_y + 0.7)
 draw("Metal1", MIRROR1_X - 1.8, mirror_y, MIRROR1_X + 1.0, bar_y)
-draw("Metal1", CB2_X + 6.0, -ring_y - 0.7, CB2_X + 8.0, bar_y)
 draw("Metal1", MIRROR3_X + BLOCK_W - 1.0, mirror_y, RIGHT - 3.0, bar_y)
 via(RIGHT - 5.0, mirror_y, RIGHT - 3.0, mirror_y + 2.0, "Metal1", "TopMetal2")
 draw("TopMetal2", RIGHT - 5.0, mirror_y, RIGHT, mirror_y + 2.0)
