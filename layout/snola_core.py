@@ -803,8 +803,9 @@ for left, right, bars in ((-8.5, -6.45, (BAR_UP, BAR_DOWN)), (-STACK_W, STACK_W,
     for bar in bars:
         via(Q2_X + left, bar[0], Q2_X + right, bar[1], "Metal5", "TopMetal1")
 
-# outer plates joined on TopMetal2 over the inner ring, cb1 label at the top
-join = (Q2_X - 9.6, Q2_X - 7.6)
+# outer plates joined on TopMetal2 down the middle, away from the straps,
+# with the cb1 label at the far end
+join = (Q2_X - 1.0, Q2_X + 1.0)
 for sign, inner_bar in ((1, BAR_UP), (-1, BAR_DOWN)):
     outer_bar = (inner_bar[0] + sign * (2 * HALF_BOX + 0.6), inner_bar[1] + sign * (2 * HALF_BOX + 0.6))
     for bar in (inner_bar, outer_bar):
@@ -846,7 +847,7 @@ for column in (-PX / 2, PX / 2):
     for bar in (bar_up, bar_down):
         via(x - STACK_W, bar[0], x + STACK_W, bar[1], "Metal5", "TopMetal1")
 
-join = (Q4_X - 9.6, Q4_X - 7.6)
+join = (Q4_X - 1.0, Q4_X + 1.0)
 for sign, edge in ((1, Q4_TOP), (-1, Q4_LOW)):
     inner_bar = (edge + 0.05, edge + 2.0) if sign > 0 else (edge - 2.0, edge - 0.05)
     shift = sign * (2 * HALF_BOX + 0.6)
