@@ -542,7 +542,7 @@ def stage1(prefix, c, b, e, grid_p=GRID_P, grid_n=GRID_N):
 # apart. The cb1 plate pairs stand between Q1 and Q2, so b2 takes the
 # Q2 edge next to them and o1 the edge next to Cm and stage 2.
 Q1 = Block(Q1_X, stage1("q1", "c1", "b1", "e1"),
-           {"b1p": -10, "b1n": -7.5, "e1p": -3, "e1n": -1.53, "c1p": 4.47, "c1n": 3.5})
+           {"b1p": -10, "b1n": -7.5, "e1p": -3, "e1n": -1.53, "c1p": 5.47, "c1n": 3.47})
 Q2 = Block(Q2_X, stage1("q2", "o1", "cb1", "x1", GRID_P2, GRID_N2),
            {"x1p": -3.7, "x1n": -5.2, "o1p": 7.5, "o1n": 9.0}, exit_y=Q2_EXIT_Y)
 
@@ -949,21 +949,18 @@ for net, x, foot, length in sorted(rows, key=lambda row: (row[2] < 0, row[1])):
     print(f"{net:8s} {x:8.2f} {foot:10.2f} {length:9.2f} {planned.get(net[:2], 15.0):11.2f}")
 
 print()
-print(f"{'base':8s} {'tracks um':>10s} {'trunk um':>9s} {'pad um':>7s} {'total um':>9s}")
-print(f"cb1      farthest Q2 base stack to the PLUS bar "
-      f"{max(BLOCK_TOP - y if y > 0 else y - BLOCK_LOW for _, _, y in Q2.stacks):.2f} um")
-print(f"cb2      farthest Q4 base stack to the PLUS bar "
-      f"{max(Q4_TOP - y if y > 0 else y - Q4_LOW for _, _, y in STAGE2.stacks):.2f} um")
-for block, net in ():
-    for side in "pn":
-        name = net + side
-        trunk = block.trunks[name]
-        entries = [(y, left, right) for y, items in block.levels.items()
-                   for other, left, right in items if other == name]
-        tracks = max(right - left - 0.5 for _, left, right in entries)
-        far = max(abs(y - EXITS[name][1]) for y, _, _ in entries)
-        pad = abs(EXITS[name][0] - trunk)
-        print(f"{name:8s} {tracks:10.2f} {far:9.2f} {pad:7.2f} {tracks + far + pad:9.2f}")
+print("common-base bases, farthest base to the PLUS feed of its plate")
+
+
+# Path from a base stack up or down its strip to the plate edge, then
+# along the PLUS bar to the kit's feed, 5.64 um either side of the centre.
+def base_path(stacks, centre, top_edge, low_edge):
+    return max((top_edge - y if y > 0 else y - low_edge) + max(0.0, abs(x - centre) - 0.25 - 5.64)
+               for _, x, y in stacks)
+
+
+print(f"cb1 (Q2) {base_path(Q2.stacks, Q2_X, BLOCK_TOP, BLOCK_LOW):7.2f} um")
+print(f"cb2 (Q4) {base_path(STAGE2.stacks, Q4_X, Q4_TOP, Q4_LOW):7.2f} um")
 
 print()
 print("coil labels, distance between the two ends of each coil")
@@ -978,7 +975,7 @@ print()
 print("side runs inside the core, without inductance in the extraction")
 print(f"{'net':8s} {'metal':10s} {'um':>7s}")
 for net, metal, length in sorted(runs, key=lambda row: (row[0][-1] == "n", row[0])):
-    if length >= 5.0:
+    if length > 3.0:
         print(f"{net:8s} {metal:10s} {length:7.2f}")
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
