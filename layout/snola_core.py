@@ -344,11 +344,14 @@ def mirror(name, bars, rem_length):
 # Floorplan (um, p/n axis at y = 0, p side above)
 # ----------------------------------------------------------------------
 # Every stage pair is one compact block on the axis. Its nets leave the
-# block upward (p) or downward (n) on TopMetal2 at EXIT, so the straps
-# run straight to the edges. The plate pairs sit above and below the
-# mirrors, or above and below an empty axis, in a band that starts at
-# RING_EDGE. The mirrors and Cin set that band, and with it the strap
-# length. Q2 and stage 2 meet across Cm, so the interstage stays short.
+# block upward (p) or downward (n) on TopMetal2 and run as straps of
+# their planned length, so each coil label sits at the bottom of a notch
+# in the outline, next to the label at the other end of its coil.
+# The cb plates stand in stacks of two straight over and under Q2 and
+# the Q4 half of stage 2, so every common-base base reaches its plate
+# within 8 um. Q1 and Q2 sit side by side for the c1 and x1 straps, and
+# Q2 and stage 2 meet across Cm, so the interstage stays short. The
+# mirrors, Cin, the v pairs and the feeds fill the ends.
 TOP       = 35.0
 BOTTOM    = -TOP
 RING_EDGE = TOP - PLATE - 2 * RING_BOX
@@ -356,11 +359,11 @@ LEFT      = 0.0
 
 PX         = 6.7        # npn column pitch, the pSD of neighbours abut
 PY         = 7.11       # npn row pitch, the pSD of neighbours abut
-EXIT       = 10.7       # lower edge of a p exit stack
+EXIT       = 10.7       # lower edge of a p exit stack, Q1 and stage 2
 STRAP_W    = 4.0
 RUN_Y      = 4.0        # interstage and output runs
 BB_Y       = 9.2        # bias line from a mirror to its riser
-EDGE_STACK = 4.7        # left-edge stacks, clear of the bb1 riser
+EDGE_STACK = 4.7        # iref1 stack on the left edge
 
 # The iref lines run 0.6 um from the wide Metal5 of both the mirror
 # plate below and the ring ties above, which the wide-metal space rule
@@ -538,18 +541,17 @@ def stage1(prefix, c, b, e, grid_p=GRID_P, grid_n=GRID_N):
     return devices
 
 
-# The trunks sit under their strap lanes, p and n of a net 3 to 4 um
-# apart. The cb1 plate pairs stand between Q1 and Q2, so b2 takes the
-# Q2 edge next to them and o1 the edge next to Cm and stage 2.
+# The trunks sit at or near their strap lanes. The Q2 exits stay clear of
+# the Metal5 base strips and 1.64 um under the cb1 PLUS bars.
 Q1 = Block(Q1_X, stage1("q1", "c1", "b1", "e1"),
            {"b1p": -10, "b1n": -7.5, "e1p": -3, "e1n": -1.53, "c1p": 5.47, "c1n": 3.47})
 Q2 = Block(Q2_X, stage1("q2", "o1", "cb1", "x1", GRID_P2, GRID_N2),
            {"x1p": -3.7, "x1n": -5.2, "o1p": 7.5, "o1n": 9.0}, exit_y=Q2_EXIT_Y)
 
-# Q3 and Q4: one cross-quad each in two rows, Q3 left and Q4 right next to
-# the cb2 plate pair. m2 joins Q3 collectors to Q4 emitters on Metal2
-# trunks between the middle columns, which leaves Metal4 to the nets
-# that leave the block.
+# Q3 and Q4: one cross-quad each in two rows, Q3 left next to Cm and Q4
+# right under the cb2 plates. m2 joins Q3 collectors to Q4 emitters on
+# Metal2 trunks between the middle columns, which leaves Metal4 to the
+# nets that leave the block.
 STAGE2_CELLS = [("xq3pa", 0, 1, "p", 3), ("xq3pb", 1, -1, "p", 3),
                 ("xq3na", 0, -1, "n", 3), ("xq3nb", 1, 1, "n", 3),
                 ("xq4pa", 2, 1, "p", 4), ("xq4pb", 3, -1, "p", 4),
@@ -644,9 +646,10 @@ for side in "pn":
 # ----------------------------------------------------------------------
 # Interstage and output runs
 # ----------------------------------------------------------------------
-# o1 runs on TopMetal2 from the middle of the Q2 trunk to the top plate of
-# Cm, and b3 on Metal5 from the Cm bottom plate to the Q3 base trunk. o2
-# reaches Cout the same way, and outp leaves on TopMetal2.
+# Cm hangs under the o1 strap lane, and b3 runs on Metal5 from the Cm
+# bottom plate to the Q3 base trunk. o2 leaves on TopMetal2 at RUN_Y to
+# its lane beside the cb2 plates, Cout hangs under that lane, and outp
+# climbs its own lane 5 um further on.
 CM = pcell("cmim", w="2.66u", l="2.66u")
 COUT = pcell("cmim", w="2.53u", l="2.53u")
 for side in "pn":
@@ -686,8 +689,8 @@ for side in "pn":
 # Mirrors and their bias risers
 # ----------------------------------------------------------------------
 # Each mirror sits on the axis beside the pair it feeds, under plates.
-# Its bb pin climbs to a TopMetal1 riser in a strap lane that crosses the
-# axis, because bb1 and bb3 are single nets labelled on both edges.
+# bb1 and bb3 are single nets labelled on both edges, next to the b1 and
+# b3 labels of their coils.
 MIRROR1, MIRROR1_PINS = mirror("snola_mirror1", 4, 4.29)
 MIRROR3, MIRROR3_PINS = mirror("snola_mirror3", 5, 3.88)
 mirror_y = -BLOCK_H / 2
@@ -745,10 +748,8 @@ for cell, pins, x, bb, riser, iref, iref_edge in (
 # ----------------------------------------------------------------------
 # Plate pairs, rails and feed resistors
 # ----------------------------------------------------------------------
-# The cb pairs turn their PLUS landing to the axis, next to the base pad
-# of their stage, and a TopMetal1 rail at the landing's near end joins
-# the two sides. The v pairs keep the landing on the edge and join down
-# their shared ring column. Each rsil feed sits on its rail.
+# The v1 pairs keep the landing on the edge and join down their shared
+# ring column, with the rsil feed on that rail.
 PAIR, PAIR_PINS = plate_pair("snola_plate_pair")
 CB_FEED, CB_FEED_PINS = feed_resistor("snola_feed_cb", 1.0, 1.57)
 V_FEED, V_FEED_PINS = feed_resistor("snola_feed_v", 8.0, 2.14)
@@ -906,7 +907,7 @@ label("vb2", RIGHT - 1, -VCC_PAD)
 # Ground
 # ----------------------------------------------------------------------
 # The rings and the ties share the substrate. The labels sit on the v1
-# ring at the left edge and the v2 ring at the right edge.
+# ring at the left edge and on the ground bar of mirror 3 at the right.
 ring_y = RING_EDGE + RING_BOX - RING_OUTER
 # label on a TopMetal2 bar out to the MINUS pads of the v1 pair
 edge_x = V1_X - half
@@ -934,9 +935,8 @@ for net, foot, edge, x in straps:
 # Strap table and output
 # ----------------------------------------------------------------------
 # A strap runs from the centre of its exit stack, where the net leaves its
-# block or plate, to the edge. The plate rails v1 and v2 are labelled on
-# the plate landing itself. The common-base bases end on a pad, so their
-# whole path from the farthest base to the label is given.
+# block or plate, to its label. v1 is labelled on the plate landing
+# itself, v2 on a tab off the landing.
 box = top.dbbox()
 print(f"core bounding box {box}, {box.width():.1f} x {box.height():.1f} um")
 print()
