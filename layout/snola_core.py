@@ -372,16 +372,16 @@ EDGE_STACK = 4.7        # iref1 stack on the left edge
 IREF_Y     = 10.735
 SUPPLY_Y   = 11.145
 
-BB1_X      = 45.0       # bb1 riser, beside the inp lane
-V1_X       = 21.3       # plate pair centre
-MIRROR1_X  = 16.0
-CIN_X      = 51.5
-Q1_X       = 87.5
+BB1_X      = 37.0       # bb1 riser, beside the inp lane
+MIRROR1_X  = 8.0
+CIN_X      = 43.5
+Q1_X       = 79.5
 Q2_X       = Q1_X + 24.1   # 4 um gap for the cb1 feed
 CB1_FEED_X = Q2_X - 12.55
-STAGE2_X   = Q2_X + 36.63  # room for the bb3 label between o1 and b3
-CM_X       = Q2_X + 14.9   # between Q2 and stage 2
-CM_Y       = 5.5           # Cm just under the o1 lane
+STAGE2_X   = Q2_X + 40.63  # room for the bb3 label between o1 and b3
+CM_X       = {"p": Q2_X + 17.63, "n": Q2_X + 18.63}   # under the o1 lane
+CM_Y       = 7.25          # level with the o1 exits
+V1_FEED_X  = Q2_X + 11.0
 BB3_LANE   = STAGE2_X - 18.0
 O2_X       = STAGE2_X + 20.33  # o2 strap lane and Cout, beside the cb2 plates
 OUT_X      = O2_X + 5.0        # output lane
@@ -546,7 +546,7 @@ def stage1(prefix, c, b, e, grid_p=GRID_P, grid_n=GRID_N):
 Q1 = Block(Q1_X, stage1("q1", "c1", "b1", "e1"),
            {"b1p": -10, "b1n": -7.5, "e1p": -3, "e1n": -1.53, "c1p": 5.47, "c1n": 3.47})
 Q2 = Block(Q2_X, stage1("q2", "o1", "cb1", "x1", GRID_P2, GRID_N2),
-           {"x1p": -3.7, "x1n": -5.2, "o1p": 7.5, "o1n": 9.0}, exit_y=Q2_EXIT_Y)
+           {"x1p": -3.7, "x1n": -5.2, "o1p": 10.5, "o1n": 9.0}, exit_y=Q2_EXIT_Y)
 
 # Q3 and Q4: one cross-quad each in two rows, Q3 left next to Cm and Q4
 # right under the cb2 plates. m2 joins Q3 collectors to Q4 emitters on
@@ -590,7 +590,7 @@ ties([STAGE2_X - 1.5 * PX], [PY / 2 + 4.3, -PY / 2 - 4.3])
 STRAP_X = {"c1": Q2_X - RING_BOX - PLATE / 2 - 2.0 - 1.5 * STRAP_W,
            "e1": Q2_X - RING_BOX - PLATE / 2 - 4.0 - 2.5 * STRAP_W,
            "x1": Q2_X - RING_BOX - PLATE / 2 - STRAP_W / 2,
-           "o1": Q2_X + RING_BOX + PLATE / 2 + STRAP_W / 2,
+           "o1": Q2_X + RING_BOX + PLATE / 2 + 4.0 + STRAP_W / 2,
            "b3": STAGE2_X - 13.0, "e3": STAGE2_X - 7.0}
 EXITS = {}
 for block, nets in ((Q1, ("e1", "c1")), (Q2, ("x1", "o1")), (STAGE2, ("e3", "b3"))):
@@ -655,7 +655,7 @@ COUT = pcell("cmim", w="2.53u", l="2.53u")
 for side in "pn":
     sign = 1 if side == "p" else -1
     y = sign * RUN_Y
-    for block, net, cap, size, x_cap in ((Q2, "o1", CM, 2.66, CM_X), (STAGE2, "o2", COUT, 2.53, O2_X)):
+    for block, net, cap, size, x_cap in ((Q2, "o1", CM, 2.66, CM_X[side]), (STAGE2, "o2", COUT, 2.53, O2_X)):
         y = sign * (CM_Y if block is Q2 else RUN_Y)
         place(top, cap, x_cap - size / 2, y - size / 2)
         via(x_cap - 0.95, y - 0.95, x_cap + 0.95, y + 0.95, "TopMetal1", "TopMetal2")
@@ -672,9 +672,9 @@ for side in "pn":
         strap(net + side, x_cap, y, TOP if side == "p" else BOTTOM)
     trunk = STAGE2.trunks["b3" + side]
     y = sign * CM_Y
-    draw("Metal5", CM_X, y - 0.4, trunk + 0.4, y + 0.4)
+    draw("Metal5", CM_X[side], y - 0.4, trunk + 0.4, y + 0.4)
     via(trunk - 0.25, y - HALF_TRACK, trunk + 0.25, y + HALF_TRACK, "Metal4", "Metal5")
-    runs.append(("b3" + side, "Metal5", trunk - CM_X))
+    runs.append(("b3" + side, "Metal5", trunk - CM_X[side]))
     y = sign * RUN_Y
     # Cout bottom plate out to the output lane beside the o2 strap
     draw("Metal5", O2_X, y - 1.0, OUT_X + 1.0, y + 1.0)
@@ -748,30 +748,11 @@ for cell, pins, x, bb, riser, iref, iref_edge in (
 # ----------------------------------------------------------------------
 # Plate pairs, rails and feed resistors
 # ----------------------------------------------------------------------
-# The v1 pairs keep the landing on the edge and join down their shared
-# ring column, with the rsil feed on that rail.
 PAIR, PAIR_PINS = plate_pair("snola_plate_pair")
 CB_FEED, CB_FEED_PINS = feed_resistor("snola_feed_cb", 1.0, 1.57)
 V_FEED, V_FEED_PINS = feed_resistor("snola_feed_v", 8.0, 2.14)
 half = PAIR_PINS["half"]
 landing = PAIR_PINS["plus_top"]
-
-for x, net, feed_x in ((V1_X, "v1", LEFT + 5.0),):
-    place(top, PAIR, x, RING_EDGE + RING_BOX)
-    place(top, PAIR, x, -RING_EDGE - RING_BOX, pya.DTrans.M0)
-    draw("TopMetal1", x - 2.0, -RING_EDGE - 0.5, x + 2.0, RING_EDGE + 0.5)
-    label(net, x - 15.5, TOP - 1)
-    label(net, x - 15.5, BOTTOM + 1)
-
-    # feed, high head up to vcc, low head to the rail on TopMetal1
-    fy = -1.0
-    place(top, V_FEED, feed_x, fy)
-    low = V_FEED_PINS["low"].moved(pya.DVector(feed_x, fy))
-    high = V_FEED_PINS["high"].moved(pya.DVector(feed_x, fy))
-    via(low.left + 1.0, low.bottom - 0.8, low.left + 5.0, low.top, "Metal2", "TopMetal1")
-    draw("TopMetal1", min(low.left + 1.0, x - 2.0), low.bottom - 0.8, max(low.left + 5.0, x + 2.0), low.top)
-    draw("Metal2", high.left, high.bottom, high.right, SUPPLY_Y + 0.4)
-    place(top, TAP, feed_x + 9.0, fy)
 
 # ----------------------------------------------------------------------
 # cb1 plates over Q2
@@ -786,12 +767,17 @@ BLOCK_LOW  = -PY - 3.33
 CB1_UP     = single_plate("snola_plate_cb1_up", -9.63, PLATE / 2 - PLATE_TM1)
 CB1_DOWN   = single_plate("snola_plate_cb1_down", -9.63, 6.95)
 CB1_OUT    = single_plate("snola_plate_cb1_out", -9.63, PLATE / 2 - PLATE_TM1)
+V1_PLATE   = single_plate("snola_plate_v1", -(PLATE / 2 - PLATE_TM1), PLATE / 2 - PLATE_TM1)
+PITCH_Y    = 2 * HALF_BOX + 0.6
 inner_y = BLOCK_TOP + HALF_BOX
-outer_y = inner_y + 2 * HALF_BOX + 0.6
+outer_y = inner_y + 3 * PITCH_Y
 place(top, CB1_UP, Q2_X, inner_y)
 place(top, CB1_DOWN, Q2_X, -inner_y + BLOCK_TOP + BLOCK_LOW, pya.DTrans.M0)
 place(top, CB1_OUT, Q2_X, outer_y)
 place(top, CB1_OUT, Q2_X, -outer_y + BLOCK_TOP + BLOCK_LOW, pya.DTrans.M0)
+for step in (1, 2):
+    place(top, V1_PLATE, Q2_X, inner_y + step * PITCH_Y)
+    place(top, V1_PLATE, Q2_X, -inner_y - step * PITCH_Y + BLOCK_TOP + BLOCK_LOW, pya.DTrans.M0)
 
 # base strips, left column and middle column through the whole block
 BAR_UP = (BLOCK_TOP + 0.2, BLOCK_TOP + 1.8)
@@ -804,16 +790,42 @@ for left, right, bars in ((-8.5, -6.45, (BAR_UP, BAR_DOWN)), (-STACK_W, STACK_W,
     for bar in bars:
         via(Q2_X + left, bar[0], Q2_X + right, bar[1], "Metal5", "TopMetal1")
 
-# outer plates joined on TopMetal2 down the middle, away from the straps,
-# with the cb1 label at the far end
-join = (Q2_X - 1.0, Q2_X + 1.0)
+# The v1 plates stand between the inner and outer cb1 plates. The outer
+# cb1 plates join on TopMetal2 down the middle, with the cb1 label at the
+# far end. v1 climbs out of Q2 on its own Metal5 strip and TopMetal2
+# lane, which joins both v1 plates of its side and carries a tab to the
+# v1 label beside the o1 strap.
+join = (Q2_X - 2.0, Q2_X)
+V1_LANE = (Q2_X + 2.6, Q2_X + 4.6)
 for sign, inner_bar in ((1, BAR_UP), (-1, BAR_DOWN)):
-    outer_bar = (inner_bar[0] + sign * (2 * HALF_BOX + 0.6), inner_bar[1] + sign * (2 * HALF_BOX + 0.6))
+    outer_bar = (inner_bar[0] + sign * 3 * PITCH_Y, inner_bar[1] + sign * 3 * PITCH_Y)
+    plate_bars = [(inner_bar[0] + sign * step * PITCH_Y, inner_bar[1] + sign * step * PITCH_Y) for step in (1, 2)]
+    for bar in plate_bars:
+        via(V1_LANE[0], bar[0] - 0.15, V1_LANE[1], bar[1] + 0.2, "TopMetal1", "TopMetal2")
+    stack = (7.3, 9.28) if sign > 0 else (-8.8, -6.82)
+    via(V1_LANE[0], stack[0], V1_LANE[1], stack[1], "Metal5", "TopMetal2")
+    far = plate_bars[-1][1] + 0.2 if sign > 0 else plate_bars[-1][0] - 0.15
+    draw("TopMetal2", V1_LANE[0], min(stack[0], far), V1_LANE[1], max(stack[1], far))
+    tab = sign * (Q2_EXIT_Y + 15.0 - 1.0)
+    draw("TopMetal2", V1_LANE[0], tab - 1.0, Q2_X + HALF_BOX + 2.0, tab + 1.0)
+    label("v1", Q2_X + HALF_BOX + 1.0, tab)
     for bar in (inner_bar, outer_bar):
         via(join[0], bar[0] - 0.15, join[1], bar[1] + 0.2, "TopMetal1", "TopMetal2")
     end = outer_y + HALF_BOX if sign > 0 else -outer_y - HALF_BOX + BLOCK_TOP + BLOCK_LOW
     draw("TopMetal2", join[0], inner_bar[0] - 0.05 if sign > 0 else end, join[1], end if sign > 0 else inner_bar[1] + 0.05)
     label("cb1", join[0] + 1.0, end - sign)
+
+draw("Metal5", V1_LANE[0], -8.8, V1_LANE[1], 9.28)
+
+# v1 feed on the axis right of Q2, v1 head on Metal5 to the v1 strip
+fy = -1.0
+place(top, V_FEED, V1_FEED_X, fy)
+low = V_FEED_PINS["low"].moved(pya.DVector(V1_FEED_X, fy))
+high = V_FEED_PINS["high"].moved(pya.DVector(V1_FEED_X, fy))
+via(low.left, low.bottom, low.left + 3.0, low.top, "Metal2", "Metal5")
+draw("Metal5", V1_LANE[0], low.bottom, low.left + 3.0, low.top)
+draw("Metal2", high.left, high.bottom, high.left + 1.0, SUPPLY_Y + 0.4)
+place(top, TAP, V1_FEED_X + 9.0, fy)
 
 # feed in the gap between Q1 and Q2, cb1 head to the left strip
 width = CB_FEED_PINS["low"].width() + 0.04
@@ -910,13 +922,12 @@ label("vb2", RIGHT - 1, -VCC_PAD)
 # ring at the left edge and on the ground bar of mirror 3 at the right.
 ring_y = RING_EDGE + RING_BOX - RING_OUTER
 # label on a TopMetal2 bar out to the MINUS pads of the v1 pair
-edge_x = V1_X - half
-draw("TopMetal2", edge_x, ring_y + 0.2, V1_X - half + RING_BOX + 4.0, ring_y + 2.2)
-label("gnd", edge_x + 0.5, ring_y + 1.2)
+draw("Metal1", LEFT, mirror_y, MIRROR1_X + 1.0, mirror_y + GND_TOP)
+via(LEFT + 0.5, mirror_y, LEFT + 2.5, mirror_y + 2.0, "Metal1", "TopMetal2")
+label("gnd", LEFT + 1.5, mirror_y + 1.0)
 
 # mirror ground bars down to the rings, and the rings of each end joined
 bar_y = mirror_y + GND_TOP
-draw("Metal1", MIRROR1_X - 1.8, -ring_y - 0.7, MIRROR1_X - 0.5, ring_y + 0.7)
 draw("Metal1", MIRROR1_X - 1.8, mirror_y, MIRROR1_X + 1.0, bar_y)
 draw("Metal1", MIRROR3_X + BLOCK_W - 1.0, mirror_y, RIGHT - 3.0, bar_y)
 via(RIGHT - 5.0, mirror_y, RIGHT - 3.0, mirror_y + 2.0, "Metal1", "TopMetal2")
@@ -943,7 +954,9 @@ print()
 print(f"{'strap':8s} {'x um':>8s} {'foot y um':>10s} {'drawn um':>9s} {'planned um':>11s}")
 planned = {"e1": 10.0, "e3": 10.0}
 rows = [(net, x, foot, abs(edge - foot)) for net, foot, edge, x in straps]
-rows += [("v1", V1_X, edge, 0.0) for edge in (TOP, BOTTOM)]
+rows += [("v1", Q2_X + HALF_BOX + 1.0, sign * (Q2_EXIT_Y + 14.0),
+          (BAR_UP[0] + PITCH_Y - Q2_EXIT_Y - 14.0) + (Q2_X + HALF_BOX + 1.0 - V1_LANE[1]))
+         for sign in (1, -1)]
 rows += [("v2", V2_TAB_X, sign * (RUN_Y + 15.0), landing_x - V2_TAB_X) for sign in (1, -1)]
 for net, x, foot, length in sorted(rows, key=lambda row: (row[2] < 0, row[1])):
     print(f"{net:8s} {x:8.2f} {foot:10.2f} {length:9.2f} {planned.get(net[:2], 15.0):11.2f}")
