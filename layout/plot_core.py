@@ -19,5 +19,10 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image_with_options(PNG, 1600, 420, 0, 0, 0, pya.DBox(), False)
+
+# picture height follows the outline
+box = view.active_cellview().cell.dbbox()
+WIDTH = 1400
+height = int(WIDTH * box.height() / box.width()) + 20
+view.save_image_with_options(PNG, WIDTH, height, 0, 0, 0, pya.DBox(), False)
 print(f"{PNG} {os.path.getsize(PNG) // 1024} kB")
