@@ -796,6 +796,7 @@ for left, right, bars in ((-8.5, -6.45, (BAR_UP, BAR_DOWN)), (-STACK_W, STACK_W,
 # lane, which joins both v1 plates of its side and carries a tab to the
 # v1 label beside the o1 strap.
 join = (Q2_X - 2.0, Q2_X)
+join_cb1_right = join[1]
 V1_LANE = (Q2_X + 2.6, Q2_X + 4.6)
 for sign, inner_bar in ((1, BAR_UP), (-1, BAR_DOWN)):
     outer_bar = (inner_bar[0] + sign * 3 * PITCH_Y, inner_bar[1] + sign * 3 * PITCH_Y)
@@ -880,6 +881,30 @@ draw("Metal5", Q4_X + PX / 2, low.bottom, low.right, low.top)
 draw("Metal2", high.left, -SUPPLY_Y - 0.4, high.right, high.center().y)
 
 # ----------------------------------------------------------------------
+# Plate grounds
+# ----------------------------------------------------------------------
+# Metal1 bridges join the guard rings of each stack, and the far plate of
+# each stack carries a gnd pad and label on its MINUS bar, beside the cb
+# lane, so every MINUS returns to gnd through metal and not through the
+# substrate.
+def ground_stack(x, centres, sign, lane_right):
+    for lower, upper in zip(centres, centres[1:]):
+        for side in (-1, 1):
+            draw("Metal1", x + side * (RING_INNER + PLATE / 2 + 0.1), lower + sign * (RING_OUTER + PLATE / 2 - 0.6),
+                 x + side * (RING_OUTER + PLATE / 2 - 0.1), upper - sign * (RING_OUTER + PLATE / 2 - 0.6))
+    far = centres[-1]
+    band = (far + sign * (RING_INNER + PLATE / 2), far + sign * (RING_OUTER + PLATE / 2))
+    via(lane_right + 2.0, min(band), x + PLATE / 2 - FEED_LOW, max(band), "Metal5", "TopMetal2")
+    label("gnd", (lane_right + 2.0 + x + PLATE / 2 - FEED_LOW) / 2, sum(band) / 2)
+
+
+for sign, base in ((1, BLOCK_TOP + HALF_BOX), (-1, BLOCK_LOW - HALF_BOX)):
+    ground_stack(Q2_X, [base + sign * step * PITCH_Y for step in range(4)], sign, join_cb1_right)
+for sign, base in ((1, Q4_TOP + HALF_BOX), (-1, Q4_LOW - HALF_BOX)):
+    ground_stack(Q4_X, [base + sign * step * PITCH_Y for step in range(2)], sign, Q4_X + 1.0)
+
+
+# ----------------------------------------------------------------------
 # v2 plates beside the o2 strap
 # ----------------------------------------------------------------------
 # The v2 pair is turned a quarter, so its landing runs down its left
@@ -892,6 +917,8 @@ for sign in (1, -1):
     y = sign * (RUN_Y + 15.0)
     draw("TopMetal2", V2_TAB_X - 1.0, y - 1.0, landing_x + 1.0, y + 1.0)
     label("v2", V2_TAB_X, y)
+    # gnd on the MINUS pad of the far plate, on the pair's outer side
+    label("gnd", V2_X + 3.5, sign * (V2_Y + 10.6))
 draw("TopMetal1", landing_x + 0.3, -V2_Y + 15.0, landing_x + 4.3, V2_Y - 15.0)
 feed_x = landing_x + 5.0
 fy = -1.0
