@@ -33,11 +33,11 @@ rln    outn  0     50
 
 .control
 set num_threads=1
-save v(outp) v(outn) l.xdut.xle1p.l1#branch l.xdut.xle1n.l1#branch
+save v(outp) v(outn) l.xdut.xse1p.l1#branch l.xdut.xse1n.l1#branch
 + l.xdut.xse3p.l1#branch l.xdut.xse3n.l1#branch
 tran 0.2p 1.5n 0 0.2p
 let vout = v(outp) - v(outn)
-let istage1 = l.xdut.xle1p.l1#branch + l.xdut.xle1n.l1#branch
+let istage1 = l.xdut.xse1p.l1#branch + l.xdut.xse1n.l1#branch
 let istage2 = l.xdut.xse3p.l1#branch + l.xdut.xse3n.l1#branch
 write func.raw vout istage1 istage2
 let i1 = 1e3*mean(istage1)

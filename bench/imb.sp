@@ -29,7 +29,7 @@ rln    outn  0     50
 .control
 set num_threads=1
 op
-let i1 = 1e3*(l.xdut.xle1p.l1#branch + l.xdut.xle1n.l1#branch)
+let i1 = 1e3*(l.xdut.xse1p.l1#branch + l.xdut.xse1n.l1#branch)
 let i2 = 1e3*(l.xdut.xse3p.l1#branch + l.xdut.xse3n.l1#branch)
 echo "istage1_ma = $&i1"
 echo "istage2_ma = $&i2"

@@ -35,7 +35,7 @@ set sqrnoise
 
 * bias point
 op
-let istage1 = 1e3*(i(l.xdut.xle1p.l1) + i(l.xdut.xle1n.l1))
+let istage1 = 1e3*(i(l.xdut.xse1p.l1) + i(l.xdut.xse1n.l1))
 let istage2 = 1e3*(i(l.xdut.xse3p.l1) + i(l.xdut.xse3n.l1))
 echo "istage1_ma = $&istage1"
 echo "istage2_ma = $&istage2"

@@ -52,7 +52,7 @@ rln    outn  0     50
 .csparam fin = {fin}
 .control
 set num_threads=1
-save v(outp) v(outn) l.xdut.xle1p.l1#branch l.xdut.xle1n.l1#branch
+save v(outp) v(outn) l.xdut.xse1p.l1#branch l.xdut.xse1n.l1#branch
 + l.xdut.xse3p.l1#branch l.xdut.xse3n.l1#branch
 
 set kidx = 0
@@ -70,7 +70,7 @@ while $kidx lt 8
   reset
   tran 0.4p $tstop 0 0.4p
   let vout = v(outp) - v(outn)
-  let istage1 = l.xdut.xle1p.l1#branch + l.xdut.xle1n.l1#branch
+  let istage1 = l.xdut.xse1p.l1#branch + l.xdut.xse1n.l1#branch
   let istage2 = l.xdut.xse3p.l1#branch + l.xdut.xse3n.l1#branch
   write p1db_{$kidx}.raw vout istage1 istage2
   echo "pin_dbm_$kidx = $pk"

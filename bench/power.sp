@@ -39,7 +39,7 @@ set num_threads=1
 
 * operating point at full supply, for the record only
 op
-let opi1 = 1e3*(l.xdut.xle1p.l1#branch + l.xdut.xle1n.l1#branch)
+let opi1 = 1e3*(l.xdut.xse1p.l1#branch + l.xdut.xse1n.l1#branch)
 let opi2 = 1e3*(l.xdut.xse3p.l1#branch + l.xdut.xse3n.l1#branch)
 let opvreg = v(xdut.xref.vreg)
 echo "op_istage1_ma = $&opi1"
@@ -49,7 +49,7 @@ echo "op_vreg_v = $&opvreg"
 save vsup#branch v(vcc) v(xdut.vb2) v(xdut.iref1) v(xdut.iref3)
 + v(xdut.xcore.m2p) v(xdut.xcore.m2n)
 + v(xdut.xref.vreg) v(xdut.xcbias.xsink.s) v(xdut.x1p) v(xdut.x1n)
-+ l.xdut.xle1p.l1#branch l.xdut.xle1n.l1#branch
++ l.xdut.xse1p.l1#branch l.xdut.xse1n.l1#branch
 + l.xdut.xse3p.l1#branch l.xdut.xse3n.l1#branch
 + @n.xdut.xref.xcell.xra.nr1[ibody] @n.xdut.xref.xcell.xrb.nr1[ibody]
 + @q.xdut.xref.xcell.xqg2.qnpn13g2[ic] @q.xdut.xref.xdrive.xqf.qnpn13g2[ic]
@@ -131,10 +131,10 @@ echo "ib_sink_top_ua = $&ibtop"
 echo "ib_sink_bot_ua = $&ibbot"
 
 * averages over the last 200 ns on a 1 ns grid
-linearize vsup#branch l.xdut.xle1p.l1#branch l.xdut.xle1n.l1#branch
+linearize vsup#branch l.xdut.xse1p.l1#branch l.xdut.xse1n.l1#branch
 + l.xdut.xse3p.l1#branch l.xdut.xse3n.l1#branch
 let isupply = mean(vsup#branch[1800,2000])
-let i1 = 1e3*mean(l.xdut.xle1p.l1#branch[1800,2000] + l.xdut.xle1n.l1#branch[1800,2000])
+let i1 = 1e3*mean(l.xdut.xse1p.l1#branch[1800,2000] + l.xdut.xse1n.l1#branch[1800,2000])
 let i2 = 1e3*mean(l.xdut.xse3p.l1#branch[1800,2000] + l.xdut.xse3n.l1#branch[1800,2000])
 let pdc = -1e3*vdd*isupply
 echo "pdc_mw = $&pdc"

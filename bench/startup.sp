@@ -57,14 +57,14 @@ save v(vcc) v(tk) v(xdut.xref.vreg) v(xdut.vb2) v(xdut.x1p) v(xdut.x1n)
 + v(xdut.xcore.m2p) v(xdut.xcore.m2n)
 + v(xdut.c1p) v(xdut.c1n) v(xdut.e1p) v(xdut.e1n) v(xdut.o1p) v(xdut.o1n)
 + v(xdut.e3p) v(xdut.e3n) v(xdut.o2p) v(xdut.o2n)
-+ l.xdut.xle1p.l1#branch l.xdut.xle1n.l1#branch
++ l.xdut.xse1p.l1#branch l.xdut.xse1n.l1#branch
 + l.xdut.xse3p.l1#branch l.xdut.xse3n.l1#branch
 let tstop = tramp + 3e-6
 tran 2n $&tstop 0 2n
 
 let half = v(vcc)/2
-let i1p = l.xdut.xle1p.l1#branch
-let i1n = l.xdut.xle1n.l1#branch
+let i1p = l.xdut.xse1p.l1#branch
+let i1n = l.xdut.xse1n.l1#branch
 let i2p = l.xdut.xse3p.l1#branch
 let i2n = l.xdut.xse3n.l1#branch
 let nom1 = 2.5e-3*v(tk)[0]/300.15

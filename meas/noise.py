@@ -25,7 +25,7 @@ DENSITY_TYPE = "voltage^2-density"
 # parallel instances cannot be told apart, so they count as one group.
 # Whatever else sits in the core is bias or decoupling.
 GROUPS = [
-    ("input",   r"^xdut\.(xlin[pn]|xle1[pn]|xsb1[pn]|xsl1[pn]|xse1[pn]|xcore\.xcin[pn])\."),
+    ("input",   r"^xdut\.(xlin[pn]|xsb1[pn]|xsl1[pn]|xse1[pn]|xcore\.xcin[pn])\."),
     ("q1",      r"^xdut\.xcore\.xq1[pn][abc]\."),
     ("q2",      r"^xdut\.xcore\.xq2[pn][abc]\."),
     ("cascode", r"^xdut\.(xlx[pn]|xsc1[pn]|xsx1[pn]|xld1[pn]|xso1[pn]|xsv1[pn]|xsb2[pn])\."),

@@ -31,9 +31,8 @@ cb    b  gnd  {c/2}
 * strap: core metal strap to a coil port, series L and R only
 * ----------------------------------------------------------------------
 * About 0.7 pH/um for a 4 um top-metal strap over the ground plane. Its
-* capacitance is left to the core's wire loads or extraction, which give
-* no inductance, so this part stays in the top level after the core is
-* drawn.
+* capacitance comes with the core's extraction, which gives no
+* inductance, so this part stays in the top level.
 .subckt strap a b len=10u
 .param lstrap = {0.7e-12*len/1e-6}
 .param rser   = {2*3.14159265358979*140e9*lstrap/12}
