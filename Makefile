@@ -12,7 +12,7 @@ CROSSED     := slow_cold_high fast_hot_low hbt_slow_passive_fast hbt_fast_passiv
 CROSSED_BENCHES := sp noise power startup loops
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup sim corners crossed test gds check plots lock clean
+.PHONY: setup sim corners crossed schematic test gds check plots lock clean
 
 # ----------------------------------------------------------------------
 # Environment
@@ -44,6 +44,16 @@ corners: setup
 	  cp build/signoff/snola.sim.power/spec/power/$$corner/run.log build/corners/$$corner/power.log; \
 	done
 	$(VENV)/bin/python doc/results_table.py bias build/corners
+
+# ----------------------------------------------------------------------
+# The same rows on the schematic core, for the datasheet
+# ----------------------------------------------------------------------
+# Every corner of the RF benches with the core's schematic in place of
+# its extraction, and no wire load. Missed rows do not stop the run.
+schematic: setup
+	-signoff sim signoff/snola.toml sp noise func p1db --schematic --out build/schematic
+	$(VENV)/bin/python doc/results_table.py compare build/signoff/snola/spec/values.csv \
+	  build/schematic/spec/values.csv
 
 # ----------------------------------------------------------------------
 # Short benches at the crossed corners, outside CI
@@ -78,10 +88,13 @@ check: test gds
 # ----------------------------------------------------------------------
 # Datasheet curves at the typical corner
 # ----------------------------------------------------------------------
+# signoff sim exits 1 when a row is missed at tt, which still leaves its
+# raw files, so the curves are drawn anyway. plot_curves.py refuses a
+# missing or truncated raw file.
 plots: setup gds
 	$(KLAYOUT) -r layout/plot_core.py
-	signoff sim signoff/snola.toml sp --corner tt
-	signoff sim signoff/snola.toml noise --corner tt
+	-signoff sim signoff/snola.toml sp --corner tt
+	-signoff sim signoff/snola.toml noise --corner tt
 	PYTHONPATH=. $(VENV)/bin/python doc/plot_curves.py build/signoff/snola.sim.sp/spec/sp/tt \
 	  build/signoff/snola.sim.noise/spec/noise/tt tt doc/curves_tt.png
 

@@ -122,7 +122,29 @@ def extra_table(folder):
     print_table(["Quantity", "Unit"], lines)
 
 
-TABLES = {"spec": spec_table, "bias": bias_table, "extra": extra_table}
+# ----------------------------------------------------------------------
+# Schematic figures beside extracted ones, where they differ
+# ----------------------------------------------------------------------
+# Only rows in dB are compared, and a row is listed when any corner
+# differs by more than COMPARE_DB.
+COMPARE_DB = 0.5
+
+
+def compare_table(extracted_path, schematic_path):
+    extracted = read_values(extracted_path)
+    schematic = read_values(schematic_path)
+    lines = []
+    for row, title, limit, unit in SPEC_ROWS:
+        if unit not in ("dB", "dBm"):
+            continue
+        pairs = [(extracted.get((row, corner)), schematic.get((row, corner))) for corner in CORNERS]
+        if any(e is not None and s is not None and abs(e - s) > COMPARE_DB for e, s in pairs):
+            lines.append(([title, "schematic", unit], [s for _, s in pairs]))
+            lines.append(([title, "extracted", unit], [e for e, _ in pairs]))
+    print_table(["Row", "Netlist", "Unit"], lines)
+
+
+TABLES = {"spec": spec_table, "bias": bias_table, "extra": extra_table, "compare": compare_table}
 
 if __name__ == "__main__":
-    TABLES[sys.argv[1]](sys.argv[2])
+    TABLES[sys.argv[1]](*sys.argv[2:])
