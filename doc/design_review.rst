@@ -291,3 +291,95 @@ of the tree.
      - vh was lowered 5 mV to centre both cascode nodes. The corners now
        span -43 to +45 mV.
      - startup bands at every corner.
+
+5 Findings of the drawn core
+============================
+
+The drawing of the core raised the cases below. Each was found from the
+tables that layout/snola_core.py prints, from the extraction, or from the
+sp testbench on the extracted core, and each has its note in
+doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Pairs drawn as columns of seven or eight slots gave 15 to 24 fF on
+       each RF net, and S21 at 140 GHz at tt fell to 1.3 dB on the
+       extracted core.
+     - high
+     - 3 x 3 common-centroid grids for stage 1 and cross-quads for stage
+       2, every net out on TopMetal2, no ground metal under a strap. The
+       RF nets are now 7 to 14 fF.
+     - extraction in signoff/snola_core.toml, sp at every corner.
+   * - L2
+     - Common-base bases brought out to their own ports ran 23 to 78 um
+       inside the core, which extraction gives no inductance. With 10 um
+       the differential K at fast_cold fell to -231.
+     - high
+     - Bases joined to cb1 and cb2 inside the core, 7.65 and 6.64 um from
+       the farthest base to its plate feed. With strap models of those
+       lengths put back into the extracted netlist, the least K is 52.9
+       (common mode, fast_cold) and S21 at 140 GHz rises 0.5 dB at tt.
+     - base table of `make gds`; the strap check was a scratch run on the
+       sp decks of the CI configuration, not a project testbench.
+   * - L3
+     - A drawing with short interstage runs put the v1 plates 150 um from
+       the o1 strap and bb1 90 um from b1p, and a coil's two ends cannot
+       sit that far apart.
+     - high
+     - Each coil's two labels within 9.5 um of each other, printed by the
+       script.
+     - coil table of `make gds`.
+   * - L4
+     - The drawn straps exceed the plan: the v1 lead is 21.7 um, o1 22.1
+       and 24.6 um with its run to the lane, x1 24.9 and 23.4 um, bb1 25.8
+       and 44.2 um, and the bb3 riser 55 um between the labels. With the
+       schematic coils S21 at 140 GHz at tt was 11.9 dB.
+     - high
+     - Every length re-entered in snola.spice and the coils re-tuned
+       (1.42). The band rows at tt and slow_cold and S21 at slow_cold stay
+       open, and Ld1 sits at the least coil.
+     - sp, noise and func at every corner on the extracted core.
+   * - L5
+     - Inside the core the eight gnd labels and 10 of the 26 substrate
+       ties of the stage blocks meet only through the substrate. LVS and
+       the extraction do not show it.
+     - medium
+     - Open: the top level must join the labels, and a Metal1 ground mesh
+       through the blocks is not drawn yet (core_ground in
+       signoff/pending).
+     - a metal flood from the gnd labels over the GDS, run once outside
+       the project.
+   * - L6
+     - The bb1 riser is joined 9.2 um above the axis, so the cold ends of
+       Lin see 25.8 um (p) and 44.2 um (n) of lead, 13 pH apart.
+     - medium
+     - Carried in the top level as two straps of those lengths. It adds
+       to the output imbalance under mismatch.
+     - sp and imb.
+   * - L7
+     - The operating point at fast_hot failed on the extracted core for
+       some coil values, with stage 1 at 7.4 mA and each one-emitter
+       device about 17 K above ambient.
+     - medium
+     - itl2=1000 in the [spice] options of both configurations.
+     - every bench at fast_hot.
+   * - L8
+     - The p and n trunks inside the Q2 and stage-2 blocks run 1.5 um
+       apart, which couples 1.5 to 2.1 fF between p and n nets.
+     - low
+     - None. The extraction carries it.
+     - sp and imb on the extracted core.
+   * - L9
+     - The core is 257 x 211 um against about 250 x 200 um, because four
+       plates stand on each side of Q2.
+     - low
+     - None.
+     - bounding box of `make gds`.

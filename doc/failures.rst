@@ -442,7 +442,12 @@ the extracted core the differential K at fast_cold fell to -231 with
 are now joined to cb1 and cb2 inside the core, and each base block is
 drawn onto the inner feed of its own plate pair. On the schematic the
 join costs 0.6 dB of S21 at tt (17.71 against 18.29 dB), which the 5 um
-strap had added as peaking, and raises K at every corner.
+strap had added as peaking, and raises K at every corner. The final
+drawing reaches the plates within 7.65 um (cb1) and 6.64 um (cb2). With
+strap models of those lengths put back between the bases and their rails
+in the extracted sp decks of the CI configuration (a scratch run, not a
+project testbench), the least K was 52.9 (common mode, fast_cold) and S21
+at 140 GHz rose 0.5 dB at tt.
 
 1.41 Coil ports drawn apart
 ---------------------------
@@ -453,3 +458,43 @@ b1p. A coil is a small loop, and the top level models no lead between
 its two ends, so each coil's two labels must sit together. The v1 and v2
 plate pairs now sit at their tank straps, and bb1 and bb3 run from the
 mirrors to labels beside b1 and b3.
+
+1.42 Coils re-tuned on the extracted core
+-----------------------------------------
+
+With every strap entered at its drawn length (the o1 strap with its run
+to the strap lane, the v1 lead of 21.7 um and the bb1 and bb3 risers),
+the extracted core gave S21 at 140 GHz of 11.9 dB at tt with the
+schematic's coils. Three re-tunes were recorded, each a Nelder-Mead
+search of Lin, Lx, Ld1, Lm and Ld2 on the sp testbench at all five
+corners, weighted to keep the rows met at tt and at the fast corners.
+On a first drawing with 23 um straps and Le1 in place, the best gave
+15.8 dB and a least S21 from 125 to 155 GHz of 11.7 dB at tt. On the
+same drawing without Le1 it gave 16.2 and 12.4 dB. On the final drawing
+without Le1 it gave 15.8 and 10.3 dB at tt and 12.1 and 6.3 dB at
+slow_cold, with Ld1 at the kit's least coil of 20 pH, because the o1 and
+v1 straps alone hold 30 pH of the tank. The band rows at tt and
+slow_cold and S21 at 140 GHz at slow_cold therefore stay open on the
+extracted core, with these figures.
+
+1.43 Stage-1 emitter coil removed
+---------------------------------
+
+On the extracted first drawing with 23 um straps, Le1 cost 0.7 dB of the
+least in-band S21 at tt and 0.5 dB of NF (7.4 against 6.8 dB at tt, each
+after its own re-tune), because the wiring capacitance at the Q1
+emitters already degenerates the stage.
+The stage-1 emitters now return to ground through their 10 um straps,
+like those of stage 2, and the testbenches read the stage-1 current in
+those straps (l.xdut.xse1p.l1).
+
+1.44 Operating point at fast_hot on the extracted core
+------------------------------------------------------
+
+With the extracted core, the operating point at fast_hot failed for some
+coil values, through gmin and source stepping and then the transient
+operating point, although the schematic converged. Stage 1 runs at
+7.4 mA there, and each one-emitter device heats by about 17 K. Raising
+the DC iteration limit (itl2=1000, in the [spice] options of both
+configurations) lets source stepping finish. gmin of 1e-10 and rshunt of
+1 TOhm also converged, and itl1 or itl4 alone did not.
