@@ -2,9 +2,9 @@
 
 ## 1 Description
 
-SNOLA is a two-stage differential cascode low-noise amplifier for 140 GHz in IHP SG13G2. The first stage resonates its cascode node with a series coil Lx between the common-emitter collector and the common-base emitter, so the common-base device adds less noise and steals less gain. The second stage is a plain cascode tuned above the first to flatten the band, with its emitters grounded through their straps alone. A self-biased ΔVBE reference sets every current, through rppd-fed diode mirrors for the common-emitter bases and a sinking rail vb2 = vcc/2 + VBE for the common-base bases. The load coils of each stage return to their own decoupled rail (v1, v2) behind 3 Ω to vcc. Coils and lines are lumped models with a series Q of 12 at 140 GHz and lie outside the drawn core. Every decoupling plate is simulated as the kit's cap_rfcmim, so its plate and feed inductance is in the netlist.
+SNOLA is a two-stage differential cascode low-noise amplifier for 140 GHz in IHP SG13G2. The first stage resonates its cascode node with a series coil Lx between the common-emitter collector and the common-base emitter, so the common-base device adds less noise and steals less gain. The second stage is a plain cascode tuned above the first to flatten the band. The emitters of both stages return to ground through their straps alone. A self-biased ΔVBE reference sets every current, through rppd-fed diode mirrors for the common-emitter bases and a sinking rail vb2 = vcc/2 + VBE for the common-base bases. The load coils of each stage return to their own decoupled rail (v1, v2) behind 3 Ω to vcc. Coils and lines are lumped models with a series Q of 12 at 140 GHz and lie outside the drawn core. Every decoupling plate is simulated as the kit's cap_rfcmim, so its plate and feed inductance is in the netlist.
 
-Every figure in this datasheet comes from the schematic, with estimated wire loads and modelled strap inductance. The core is not drawn yet, so no figure is extracted, and the behavioural model is not built yet. The slow_hot corner misses the gain, band and noise rows, and section 8 gives the reason.
+The core is drawn by a klayout.db script from the kit's PCells and every figure of sections 5 and 6 comes from its extraction, with the straps and plate inductance modelled in the top level and the reference and common-base bias as schematics. The behavioural model is not built yet. Extraction misses the band rows at tt and slow_cold and S21 at slow_cold, and the slow_hot corner misses the gain, band and noise rows, as section 9 explains.
 
 ## 2 Ports
 
@@ -23,19 +23,19 @@ The stage devices and the main passives are given below, at the values in netlis
 
 | Item | Value | Note |
 |---|---|---|
-| Q1, Q2 (stage 1) | npn13G2, 3 emitters, 2.5 mA a side at tt | F − 1 of Q1 and Q2 0.9 and 0.6 lower than two emitters at slow_hot |
-| Q3, Q4 (stage 2) | npn13G2, 2 emitters, 3.0 mA a side at tt | three add under 0.1 dB and narrow the band |
-| Lin, Le1, Lx, Ld1 | 55, 20, 48, 35 pH | Lx at the NF minimum at slow_hot |
-| Lm, Ld2 | 53, 37 pH | no stage-2 emitter coil (+1.8 dB at slow_hot) |
-| Cin, Cm, Cout | 800, 11, 10 fF | Cin a DC block, Cm and Cout series arms |
-| Common-base rails | four 12 µm plates, and 2.2 pF behind 5 Ω, behind 20 Ω rsil a stage | bases reach them through 5 µm straps |
+| Q1, Q2 (stage 1) | npn13G2, three one-emitter instances a side, 2.6 mA a side at tt | three emitters gave F − 1 of Q1 and Q2 0.9 and 0.6 lower than two at slow_hot |
+| Q3, Q4 (stage 2) | npn13G2, two one-emitter instances a side, 3.0 mA a side at tt | one-emitter instances so that each pair sits on a common centroid |
+| Lin, Lx, Ld1 | 24.6, 55.0, 20.5 pH | set on the extracted core, Ld1 at the least coil |
+| Lm, Ld2 | 59.3, 33.5 pH | no emitter coil in either stage |
+| Cin, Cm, Cout | 800, 11, 10 fF | Cin a DC block with its bottom plate on the source side, Cm and Cout series arms |
+| Common-base rails | four 12 µm plates in the core, and 2.2 pF behind 5 Ω beside it, behind 20 Ω rsil a stage | the bases sit on their plates, 7.7 µm at most |
 | Load returns v1, v2 | four 12 µm plates each, 3 Ω rsil to vcc | one return a stage keeps the common mode stable |
-| bb1, bb3 | 1 pF behind 100 Ω rsil | damps the shunt coils in the common mode |
-| Supply | four 12 µm plates, and 10 pF in two 57.7 µm plates behind 8 Ω | the bulk damps the 1 nH bond |
+| bb1, bb3 | 1 pF behind 100 Ω rsil, beside the core | damps the shunt coils in the common mode |
+| Supply | four 12 µm plates, and 10 pF in two 57.7 µm plates behind 8 Ω, beside the core | the bulk damps the 1 nH bond |
 | Mirrors | four one-emitter npn13G2 a stage, base rppd 120k and 150k | the base rppd lifts the current where beta is low |
 | ΔVBE pair | 8 one-emitter and 16 ten-emitter npn13G2 (1:20) | shared mismatch cut to 3.9 % of stage 1 |
 
-The RF values were set by searches at slow_hot on the schematic, with the stage currents forced in a what-if copy to the planned temperature slopes, and checked at every corner on the product's own bias. The devices that the drawing will need were placed from the kit's PCells in a test cell outside the project (npn13G2 with one, three and ten emitters, an rppd of 0.5 by 40 µm with bar 0, and a 12 µm cap_rfcmim with its guard ring and a 10.8 µm feed), and that cell passed the kit's DRC and an LVS match (`signoff run --only drc,lvs`). The other plate sizes (25.77, 38.24 and 57.7 µm) passed the kit's KLayout DRC alone.
+The coil values were set by a search on the extracted core at all five corners, with every strap at its drawn length (doc/failures.rst 1.42). Every device of the core passed the kit's KLayout DRC and an LVS match in the drawing (signoff/snola_core.toml).
 
 ## 4 Operating conditions
 
@@ -49,7 +49,7 @@ The amplifier is judged at the five locked corners below, with the kit's HBT, rp
 | fast_cold | ff | 2.625 | −40 °C | bcs |
 | fast_hot | ff | 2.625 | 85 °C | bcs |
 
-`make crossed` runs the sp, noise, power, startup and loops testbenches at four crossed corners outside CI (signoff/crossed/snola_crossed.toml). The table gives what `make crossed` printed on this tree, on the schematic.
+`make crossed` runs the sp, noise, power, startup and loops testbenches at four crossed corners outside CI (signoff/crossed/snola_crossed.toml). The table gives what `make crossed` printed on the schematic of the previous build, with three-emitter stage devices, Le1 and estimated wire loads. It was not rerun on the extracted core.
 
 | Crossed corner | vcc (V) | Temperature | res, cap / hbt | S21 at 140 GHz (dB) | Least S21 (dB) | NF (dB) | Result |
 |---|---|---|---|---|---|---|---|
@@ -60,75 +60,140 @@ The amplifier is judged at the five locked corners below, with the kit's HBT, rp
 
 ## 5 Performance
 
-The table below gives every binding row at each corner. It was generated by doc/results_table.py from spec/values.csv of the CI run of this tree (signoff run signoff/snola.toml on a clean clone of this tree, 2026-12-20), and every figure is from the schematic (estimated wire loads and modelled straps, no extraction). The rows that miss their limit stand in signoff/pending.
+The table below gives every binding row at each corner on the extracted core. It was generated by doc/results_table.py from spec/values.csv of the CI run of this tree (signoff run signoff/snola.toml on a clean clone of this tree, 2026-12-21). The rows that miss their limit stand in signoff/pending.
 
 | Row | Limit | Unit | tt | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| S21 at 140 GHz | at least 15 | dB | 18.39 | 11.54 | 15.37 | 23.77 | 20.76 |
-| Least S21, 125 to 155 GHz | at least 12 | dB | 13.66 | 7.874 | 12.15 | 17.47 | 14.62 |
-| Worst S11, 130 to 150 GHz | at most -8 | dB | -14.09 | -19.96 | -17.44 | -9.916 | -11.39 |
-| Least K, differential, 1 to 300 GHz | above 1 |  | 128.1 | 246.8 | 176.1 | 69.87 | 91.5 |
-| Greatest delta, differential | below 1 |  | 0.9867 | 0.9841 | 0.9841 | 0.9891 | 0.9891 |
-| Least K, common mode, 1 to 300 GHz | above 1 |  | 209 | 165.8 | 130.3 | 169 | 200.4 |
-| Greatest delta, common mode | below 1 |  | 0.9211 | 0.8954 | 0.9176 | 0.9439 | 0.9285 |
-| NF at 140 GHz | at most 8 | dB | 6.214 | 8.984 | 6.55 | 3.952 | 5.757 |
-| Input P1dB at 140 GHz | at least -24 | dBm | -17.13 | -11.8 | -15.7 | -21.46 | -18.89 |
-| Transient gain at 140 GHz, -40 dBm | at least 15 | dB | 18.44 | 11.51 | 15.37 | 23.91 | 20.87 |
-| DC power | at most 60 at tt | mW | 29.38 |  |  |  |  |
-| Least bias loop phase margin | at least 45 | deg | 72.42 | 84.49 | 81.95 | 55.91 | 69.75 |
-| Start-up settling, worst ramp | at most 1 | us | 0.08435 | 0.08762 | 0.1454 | 0.08089 | 0.04618 |
+| S21 at 140 GHz | at least 15 | dB | 15.8 | 8.225 | 12.07 | 23.18 | 19.53 |
+| Least S21, 125 to 155 GHz | at least 12 | dB | 10.28 | 2.443 | 6.243 | 18.59 | 14.8 |
+| Worst S11, 130 to 150 GHz | at most -8 | dB | -11.16 | -12.48 | -11.58 | -8.506 | -9.256 |
+| Least K, differential, 1 to 300 GHz | above 1 |  | 321.1 | 550.5 | 406.3 | 213.4 | 264 |
+| Greatest delta, differential | below 1 |  | 0.99 | 0.9881 | 0.9881 | 0.9918 | 0.9918 |
+| Least K, common mode, 1 to 300 GHz | above 1 |  | 164.3 | 143.6 | 110.6 | 115 | 149.3 |
+| Greatest delta, common mode | below 1 |  | 0.922 | 0.8961 | 0.9186 | 0.9447 | 0.9293 |
+| NF at 140 GHz | at most 8 | dB | 6.56 | 9.734 | 7.038 | 4.147 | 5.987 |
+| Input P1dB at 140 GHz | at least -24 | dBm | -13.73 | -8.914 | -12.36 | -19.46 | -16.5 |
+| Transient gain at 140 GHz, -40 dBm | at least 15 | dB | 15.73 | 8.128 | 11.98 | 23.16 | 19.49 |
+| DC power | at most 60 at tt | mW | 29.79 |  |  |  |  |
+| Least bias loop phase margin | at least 45 | deg | 72.29 | 84.52 | 81.71 | 55.86 | 69.67 |
+| Start-up settling, worst ramp | at most 1 | us | 0.08311 | 0.08488 | 0.1417 | 0.07809 | 0.04502 |
 
-The project's own row on mismatch, S21 at 140 GHz at tt over 30 fixed-seed samples at its 3σ low, is 16.54 dB against 15 dB. Over the same samples the stage currents have a σ/mean of 9.3 % and 6.4 %. The stretch rows gate nothing: NF stays above 6.5 dB at slow_hot and slow_cold, and the output imbalance at 140 GHz is 2.15 dB at 3σ against 0.3 dB.
+The table below keeps the schematic figures beside the extracted ones for every row in dB that differs by more than 0.5 dB at some corner. The schematic figures come from `make schematic` on this tree (the sp, noise, func and p1db testbenches at every corner with the core's schematic and no wire load), and the table was generated by doc/results_table.py.
 
-The compression and noise of the same run are given below. OP1dB is the IP1dB plus the −40 dBm gain less 1 dB, and each noise part is the share of F − 1 at 140 GHz.
+| Row | Netlist | Unit | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| S21 at 140 GHz | schematic | dB | 9.318 | 4.201 | 7.413 | 14.53 | 10.94 |
+| S21 at 140 GHz | extracted | dB | 15.8 | 8.225 | 12.07 | 23.18 | 19.53 |
+| Least S21, 125 to 155 GHz | schematic | dB | 6.831 | 1.979 | 5.013 | 12.27 | 8.487 |
+| Least S21, 125 to 155 GHz | extracted | dB | 10.28 | 2.443 | 6.243 | 18.59 | 14.8 |
+| Worst S11, 130 to 150 GHz | schematic | dB | -9.883 | -11.81 | -12.77 | -6.578 | -7.484 |
+| Worst S11, 130 to 150 GHz | extracted | dB | -11.16 | -12.48 | -11.58 | -8.506 | -9.256 |
+| Input P1dB at 140 GHz | schematic | dBm | -15.12 | -10.73 | -14.83 | -19.38 | -15.99 |
+| Input P1dB at 140 GHz | extracted | dBm | -13.73 | -8.914 | -12.36 | -19.46 | -16.5 |
+| Transient gain at 140 GHz, -40 dBm | schematic | dB | 9.376 | 4.247 | 7.466 | 14.59 | 11 |
+| Transient gain at 140 GHz, -40 dBm | extracted | dB | 15.73 | 8.128 | 11.98 | 23.16 | 19.49 |
+
+The coils are tuned for the extracted core, so the schematic core, without the 7 to 14 fF of wiring on each RF net, is tuned high and reads lower at 140 GHz. The schematic of the previous build, tuned with estimated wire loads, gave 18.39 dB at tt (CI run of 2026-12-20).
+
+The project's own row on mismatch, S21 at 140 GHz at tt over 30 fixed-seed samples at its 3σ low, is 14.83 dB against 15 dB on the extracted core, from the same CI run. Over the same samples the stage currents have a σ/mean of 6.9 % and 5.5 %. The stretch rows gate nothing: NF stays above 6.5 dB at tt, slow_hot and slow_cold, and the output imbalance at 140 GHz is 2.78 dB at 3σ against 0.3 dB.
+
+The compression and noise of the same CI run are given below. OP1dB is the IP1dB plus the −40 dBm gain less 1 dB, and each noise part is the share of F − 1 at 140 GHz. The extraction numbers the devices of the core, so the stage devices of both stages count in the part of the extracted core devices, and the rows of Q1 and Q2 read zero.
 
 | Quantity | Unit | tt | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Output P1dB at 140 GHz | dBm | 0.4439 | -1.402 | -1.356 | 1.853 | 1.334 |
-| Stage 2 current in the p1db run | mA | 5.97 | 5.704 | 5.377 | 7.566 | 6.344 |
-| Noise part, input network |  | 0.09879 | 0.1125 | 0.07472 | 0.0799 | 0.121 |
-| Noise part, Q1 |  | 1.49 | 2.43 | 1.353 | 0.8273 | 1.49 |
-| Noise part, Q2 |  | 1.003 | 2.39 | 1.201 | 0.3882 | 0.7769 |
-| Noise part, Lx and stage-1 tank |  | 0.1286 | 0.2491 | 0.1396 | 0.06363 | 0.1113 |
-| Noise part, stage 2 |  | 0.4618 | 1.732 | 0.7499 | 0.1253 | 0.2648 |
-| Noise part, bias and decoupling |  | 5.506e-25 | 4.786e-26 | 3.678e-26 | 4.548e-24 | 2.56e-24 |
+| Output P1dB at 140 GHz | dBm | 0.7688 | -2.097 | -1.675 | 2.626 | 1.877 |
+| Stage 2 current in the p1db run | mA | 5.905 | 5.682 | 5.33 | 7.392 | 6.245 |
+| Noise part, input network |  | 0.09816 | 0.1151 | 0.07551 | 0.07732 | 0.1181 |
+| Noise part, Q1 |  | 0 | 0 | 0 | 0 | 0 |
+| Noise part, Q2 |  | 0 | 0 | 0 | 0 | 0 |
+| Noise part, Lx and stage-1 tank |  | 0.1868 | 0.381 | 0.2152 | 0.08573 | 0.1497 |
+| Noise part, stage 2 |  | 0.04693 | 0.1996 | 0.07527 | 0.01095 | 0.02546 |
+| Noise part, extracted core devices |  | 3.182 | 7.696 | 3.678 | 1.414 | 2.661 |
+| Noise part, bias and decoupling |  | 0.01509 | 0.01444 | 0.01221 | 0.01053 | 0.01481 |
+
+On the schematic of this tree (`make schematic`) the same parts split as below.
+
+| Quantity | Unit | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| Output P1dB at 140 GHz | dBm | -6.562 | -7.341 | -8.197 | -5.619 | -5.804 |
+| Stage 2 current in the p1db run | mA | 5.905 | 5.682 | 5.33 | 7.389 | 6.244 |
+| Noise part, input network |  | 0.1013 | 0.1186 | 0.07786 | 0.07995 | 0.1221 |
+| Noise part, Q1 |  | 2.15 | 3.409 | 2.033 | 1.24 | 2.076 |
+| Noise part, Q2 |  | 0.6079 | 1.678 | 0.8328 | 0.2049 | 0.4047 |
+| Noise part, Lx and stage-1 tank |  | 0.1009 | 0.2305 | 0.1209 | 0.04144 | 0.07764 |
+| Noise part, stage 2 |  | 0.5248 | 2.238 | 0.8925 | 0.1172 | 0.2984 |
+| Noise part, extracted core devices |  | 0 | 0 | 0 | 0 | 0 |
+| Noise part, bias and decoupling |  | 0.003372 | 0.003854 | 0.003124 | 0.003296 | 0.003723 |
 
 ## 6 Bias
 
-The bias at each corner comes from the power testbench on the schematic, run by `make corners` (signoff sim at each corner), and the table was generated by doc/results_table.py from its logs.
+The bias at each corner comes from the power testbench on the extracted core, run by `make corners` (signoff sim at each corner), and the table was generated by doc/results_table.py from its logs. Stage 1 runs 5 % over the plan's 5 mA at tt, because its emitters lost the series resistance of Le1.
 
 | Quantity | Unit | tt | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Stage 1 current | mA | 5.03 | 5.764 | 3.221 | 4.116 | 7.033 |
-| Stage 2 current | mA | 5.967 | 5.703 | 5.376 | 7.555 | 6.336 |
-| Bias current, all blocks | mA | 0.7955 | 0.6978 | 0.5284 | 0.8968 | 1.106 |
+| Stage 1 current | mA | 5.257 | 5.954 | 3.342 | 4.354 | 7.422 |
+| Stage 2 current | mA | 5.903 | 5.682 | 5.329 | 7.383 | 6.239 |
+| Bias current, all blocks | mA | 0.7955 | 0.698 | 0.5283 | 0.8967 | 1.106 |
 | vreg | V | 1.168 | 1.207 | 1.14 | 1.129 | 1.191 |
-| iref1 | uA | 157.4 | 167.2 | 110 | 135.7 | 211.1 |
-| iref3 | uA | 198.1 | 185.1 | 169.2 | 208.6 | 232.4 |
-| Cascode node x1 less vcc/2 | mV | 21.73 | -14.81 | 21.31 | 45.07 | 26.93 |
-| Cascode node m2 less vcc/2 | mV | -10.14 | -42.59 | -26.09 | 3.458 | 10.1 |
-| vb2 sink current | uA | 110 | 68.79 | 55.75 | 140.9 | 178.8 |
-| Upper sink device VCE | V | 1.326 | 1.243 | 1.246 | 1.391 | 1.406 |
-| DC power | mW | 29.38 | 28.65 | 21.61 | 32.96 | 37.9 |
+| iref1 | uA | 157.5 | 167.5 | 110 | 135.8 | 211.3 |
+| iref3 | uA | 198 | 185 | 169.1 | 208.6 | 232.3 |
+| Cascode node x1 less vcc/2 | mV | 18.51 | -18.17 | 19.18 | 42.3 | 22.48 |
+| Cascode node m2 less vcc/2 | mV | -10.56 | -43.43 | -26.44 | 3.273 | 9.719 |
+| vb2 sink current | uA | 109.9 | 68.43 | 55.79 | 141 | 178.5 |
+| Upper sink device VCE | V | 1.326 | 1.242 | 1.246 | 1.391 | 1.406 |
+| DC power | mW | 29.79 | 29.05 | 21.78 | 33.13 | 38.66 |
 
-During the 100 ns supply ramp Q1 reaches up to 1.56 V VCE for under 50 ns, because the common-base rail rises before the stage current. Q1 then carries 3 to 5 µA with its base held by the mirror and VCB near 1.0 V, far from BVCBO of 3.8 V, so the overshoot is safe. On the 10 µs ramp it stays at or below 1.35 V.
+During the 100 ns supply ramp Q1 reaches up to 1.56 V VCE for under 50 ns, because the common-base rail rises before the stage current. Q1 then carries 3 to 5 µA with its base held by the mirror and VCB near 1.0 V, far from BVCBO of 3.8 V, so the overshoot is safe. This was measured on the schematic of the previous build. On the 10 µs ramp it stays at or below 1.35 V.
 
 ## 7 Curves
 
-The curves below come from `make plots`, which runs the sp and noise testbenches on the schematic at tt and plots them with doc/plot_curves.py.
+The curves below come from `make plots`, which runs the sp and noise testbenches on the extracted core at tt and plots them with doc/plot_curves.py.
 
-![S-parameters and noise figure at tt](curves_tt.png)
+![S-parameters and noise figure at tt, extracted core](curves_tt.png)
 
-## 8 Open items
+## 8 Layout
+
+The core is drawn by layout/snola_core.py, one klayout.db script that places the kit's SG13_dev PCells and draws every net by name. `make gds` writes build/gds/snola_core.gds. The drawn core is 257 × 211 µm. Stage 1 holds Q1 and Q2 as two 3 × 3 grids, each with its three p and three n instances on one centroid, and stage 2 holds Q3 and Q4 as cross-quads. Each mirror sits beside the pair it feeds with the same orientation, and the plates of cb1 and cb2 stand over and under their common-base pairs, whose bases reach them within 7.7 µm. The checks of signoff/snola_core.toml on the CI run are listed below.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | zero errors |
+| LVS, Magic and Netgen | 69 devices and 31 ports match |
+| S21 at 140 GHz with the extracted core | 15.80 dB at tt, missed at slow_hot and slow_cold |
+| Planted fault, c1p strap left out | caught by LVS |
+
+Every coil port is labelled on TopMetal2 at the bottom of a notch in the outline, with the two ends of each coil within 9.5 µm of each other. The straps, as drawn, are listed below with the length entered in netlist/snola.spice, which adds the runs of the same net inside the core.
+
+| Strap | Drawn (µm) | In snola.spice (µm) |
+|---|---|---|
+| b1 | 3.8 | 9.3 (p), 11.8 (n) |
+| e1, e3 | 10 | 10 |
+| c1 | 15 | 15 |
+| x1 | 15 | 24.9 (p), 23.4 (n) |
+| o1 | 15 | 22.1 (p), 24.6 (n) |
+| v1 | 21.7 | 21.7 |
+| b3 | 15 | 15 |
+| bb1 | 25.8 (p), 44.2 (n) | 25.8, 44.2 |
+| bb3 | 55 between the labels | 27.7 a side |
+| o2 | 15 | 22.3 (p), 20.8 (n) |
+| v2 | 1 | 1 |
+
+![Drawn core](snola_core.png)
+
+## 9 Open items
 
 The rows and parts below are not met or not built yet, and each stands in signoff/pending.
 
 | Item | State |
 |---|---|
-| S21 at 140 GHz, least S21 in band, transient gain | missed at slow_hot, met at every other corner |
+| S21 at 140 GHz, transient gain | missed at slow_hot and slow_cold on the extracted core |
+| Least S21 in band | missed at tt, slow_hot and slow_cold on the extracted core |
 | NF at 140 GHz | missed at slow_hot |
+| S21 at 140 GHz under mismatch | 14.83 dB at 3σ on the extracted core |
+| Ground metal of the core | the gnd labels of the core meet only through the substrate inside it |
 | Model rows | the Verilog-A model is not built yet |
-| Drawn core | not drawn yet, so no figure is extracted |
-| Planted model and layout faults | wait for the model and the layout |
+| Planted model fault | waits for the model |
 
-At slow_hot the two cascode cells offer 22.5 dB of maximum available gain at 140 GHz, and the Q-12 coils take 4.05 dB of it. With every coil lossless the same networks would give 15.8 dB, because the band from 125 to 155 GHz holds each cascode load at 200 to 300 Ω. Three recorded attempts at the network values and emitter counts reached 11.75 dB with the planned bias, so the slow_hot rows are out of reach within the two-stage plan and the Q of 12. At slow_hot Q1 and Q2 alone give 4.8 of F − 1, against 5.31 for 8 dB, so the noise row needs quieter stage-1 devices at 85 °C. The stretch rows are printed and gate nothing.
+At slow_hot the two cascode cells offer 22.5 dB of maximum available gain at 140 GHz on the schematic, and the Q-12 coils take 4.05 dB of it. With every coil lossless the same networks would give 15.8 dB, because the band from 125 to 155 GHz holds each cascode load at 200 to 300 Ω. Three recorded attempts at the network values and emitter counts reached 11.75 dB with the planned bias, so the slow_hot rows are out of reach within the two-stage plan and the Q of 12. At slow_hot Q1 and Q2 alone give 4.8 of F − 1 on the schematic, against 5.31 for 8 dB, so the noise row needs quieter stage-1 devices at 85 °C.
+
+On the extracted core the wiring adds 7 to 14 fF to each RF net and the drawn straps put 30 pH into the stage-1 tank, so Ld1 sits at the kit's least coil of 20 pH. Three recorded re-tunes of the coils (doc/failures.rst 1.42) keep S21 at 140 GHz at 15.8 dB at tt, and the band at tt and slow_cold and S21 at slow_cold stay open. The stretch rows are printed and gate nothing.
