@@ -23,7 +23,7 @@ The stage devices and the main passives are given below, at the values in netlis
 
 | Item | Value | Note |
 |---|---|---|
-| Q1, Q2 (stage 1) | npn13G2, three one-emitter instances a side, 2.6 mA a side at tt | three emitters gave F − 1 of Q1 and Q2 0.9 and 0.6 lower than two at slow_hot |
+| Q1, Q2 (stage 1) | npn13G2, three one-emitter instances a side, 2.6 mA a side at tt | on the schematic, three emitters gave F − 1 of Q1 and Q2 0.9 and 0.6 lower than two at slow_hot |
 | Q3, Q4 (stage 2) | npn13G2, two one-emitter instances a side, 3.0 mA a side at tt | one-emitter instances so that each pair sits on a common centroid |
 | Lin, Lx, Ld1 | 24.6, 55.0, 20.5 pH | set on the extracted core, Ld1 at the least coil |
 | Lm, Ld2 | 59.3, 33.5 pH | no emitter coil in either stage |
