@@ -473,9 +473,12 @@ On a first drawing with 23 um straps and Le1 in place, the best gave
 same drawing without Le1 it gave 16.2 and 12.4 dB. On the final drawing
 without Le1 it gave 15.8 and 10.3 dB at tt and 12.1 and 6.3 dB at
 slow_cold, with Ld1 at the kit's least coil of 20 pH, because the o1 and
-v1 straps alone hold 30 pH of the tank. The band rows at tt and
-slow_cold and S21 at 140 GHz at slow_cold therefore stay open on the
-extracted core, with these figures.
+v1 straps alone hold 30 pH of the tank. A fourth drawing moved the v1
+plates to the v1 labels (0 um lead), so that Ld1 could rise to 34 pH,
+and gave 15.98 and 10.63 dB at tt with the other coils unchanged. It
+closed the notch over the o1, b3, bb3 and e3 labels, so it was not taken.
+The band rows at tt and slow_cold and S21 at 140 GHz at slow_cold
+therefore stay open on the extracted core, with these figures.
 
 1.43 Stage-1 emitter coil removed
 ---------------------------------
