@@ -828,16 +828,21 @@ draw("Metal5", V1_LANE[0], low.bottom, low.left + 3.0, low.top)
 draw("Metal2", high.left, high.bottom, high.left + 1.0, SUPPLY_Y + 0.4)
 place(top, TAP, V1_FEED_X + 9.0, fy)
 
+def cb_feed(centre_x):
+    """Feed rsil of a common-base rail on the axis, vb2 from below."""
+    width = CB_FEED_PINS["low"].width() + 0.04
+    offset = pya.DVector(centre_x - width / 2, 0.0)
+    place(top, CB_FEED, offset.x, offset.y, pya.DTrans.M0)
+    low = CB_FEED_PINS["low"].transformed(pya.DTrans.M0).moved(offset)
+    high = CB_FEED_PINS["high"].transformed(pya.DTrans.M0).moved(offset)
+    via(low.left, low.bottom, low.right, low.top, "Metal2", "Metal5")
+    draw("Metal2", high.left, -SUPPLY_Y - 0.4, high.right, high.center().y)
+    return low
+
+
 # feed in the gap between Q1 and Q2, cb1 head to the left strip
-width = CB_FEED_PINS["low"].width() + 0.04
-fx = CB1_FEED_X - width / 2
-fy = 0.0
-place(top, CB_FEED, fx, fy, pya.DTrans.M0)
-low = CB_FEED_PINS["low"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
-high = CB_FEED_PINS["high"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
-via(low.left, low.bottom, low.right, low.top, "Metal2", "Metal5")
+low = cb_feed(CB1_FEED_X)
 draw("Metal5", low.left, low.bottom, Q2_X - 6.45, low.top)
-draw("Metal2", high.left, -SUPPLY_Y - 0.4, high.right, high.center().y)
 
 
 # ----------------------------------------------------------------------
@@ -871,14 +876,8 @@ for sign, edge in ((1, Q4_TOP), (-1, Q4_LOW)):
     draw("TopMetal2", join[0], min(inner_bar[0], end), join[1], max(inner_bar[1], end))
     label("cb2", join[0] + 1.0, end - sign)
 
-fx = CB2_FEED_X - width / 2
-fy = 0.0
-place(top, CB_FEED, fx, fy, pya.DTrans.M0)
-low = CB_FEED_PINS["low"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
-high = CB_FEED_PINS["high"].transformed(pya.DTrans.M0).moved(pya.DVector(fx, fy))
-via(low.left, low.bottom, low.right, low.top, "Metal2", "Metal5")
+low = cb_feed(CB2_FEED_X)
 draw("Metal5", Q4_X + PX / 2, low.bottom, low.right, low.top)
-draw("Metal2", high.left, -SUPPLY_Y - 0.4, high.right, high.center().y)
 
 # ----------------------------------------------------------------------
 # Plate grounds
