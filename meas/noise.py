@@ -28,9 +28,9 @@ GROUPS = [
     ("input",   r"^xdut\.(xlin[pn]|xsb1[pn]|xsl1[pn]|xse1[pn]|xcore\.xcin[pn])\."),
     ("q1",      r"^xdut\.xcore\.xq1[pn][abc]\."),
     ("q2",      r"^xdut\.xcore\.xq2[pn][abc]\."),
-    ("cascode", r"^xdut\.(xlx[pn]|xsc1[pn]|xsx1[pn]|xld1[pn]|xso1[pn]|xsv1[pn]|xsb2[pn])\."),
+    ("cascode", r"^xdut\.(xlx[pn]|xsc1[pn]|xsx1[pn]|xld1[pn]|xso1[pn]|xsv1[pn])\."),
     ("stage2",  r"^xdut\.(xcore\.(xq3[pn][ab]|xq4[pn][ab]|xcm[pn]|xcout[pn])|xlm[pn]|xsb3[pn]|xsl3[pn]"
-                r"|xse3[pn]|xld2[pn]|xso2[pn]|xsv2[pn]|xsb4[pn])\."),
+                r"|xse3[pn]|xld2[pn]|xso2[pn]|xsv2[pn])\."),
     ("core",    r"^xdut\.xcore\.x\d+\."),
     ("bias",    r"^(xdut\.(xref|xcbias|xcore|xdecap)\.|rbond$)"),
 ]

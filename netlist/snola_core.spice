@@ -12,7 +12,7 @@
 * Every stage device is split into one-emitter instances, so that each
 * pair can be drawn on a common centroid, three a side in stage 1 and two
 * in stage 2. Each instance draws its own emitter area.
-xq1pa  c1p   b1p   e1p   gnd  npn13G2 Nx=1          $ three emitters at 2.5 mA, F - 1 0.9 lower than two at slow_hot
+xq1pa  c1p   b1p   e1p   gnd  npn13G2 Nx=1          $ three emitters at 2.6 mA, F - 1 0.9 lower than two at slow_hot
 xq1pb  c1p   b1p   e1p   gnd  npn13G2 Nx=1
 xq1pc  c1p   b1p   e1p   gnd  npn13G2 Nx=1
 xq1na  c1n   b1n   e1n   gnd  npn13G2 Nx=1
@@ -66,7 +66,7 @@ xrbm1b rm1a  rm1b  gnd   rppd w=0.5u l=58.3u b=0
 xrbm1c rm1b  rm1c  gnd   rppd w=0.5u l=58.3u b=0
 xrbm1d rm1c  mb1   gnd   rppd w=0.5u l=58.3u b=0
 xcbm1  iref1 mb1   cap_cmim w=18.2u l=18.2u          $ 0.5 pF, a plain diode above 3 MHz
-xrem1  em1   gnd   gnd   rppd w=2u l=4.29u b=0         $ 590R, 5.0 mA in stage 1 at tt
+xrem1  em1   gnd   gnd   rppd w=2u l=4.29u b=0         $ 590R, 5.3 mA in stage 1 at tt
 xrbb1  iref1 bb1   gnd   rppd w=1u l=1.54u b=0         $ 470R, under 5 mV of base-current drop
 
 xqm3a  iref3 mb3   em3   gnd  npn13G2 Nx=1          $ one of four
@@ -93,10 +93,11 @@ xrbb3  iref3 bb3   gnd   rppd w=1u l=1.54u b=0         $ 470R
 * Only the common mode sees these nodes, and with the plain plates of
 * the first build its Rollett K fell to -27 at tt. The RF ground of each
 * common-base rail and load return is therefore an array of 12 um plates,
-* each about 7 pH and series resonant near 120 GHz, drawn two a side next
-* to the ports that it serves. The bulk plates behind rsil, and the supply
-* plates, sit in the top level (snola_decap), because the core's long
-* edges are taken by the coil ports.
+* each about 7 pH and series resonant near 120 GHz, drawn two a side. The
+* cb1 and cb2 plates stand over and under their common-base pairs, and the
+* v1 and v2 plates near their labels. The bulk plates behind rsil and
+* the supply plates sit in the top level (snola_decap), because the
+* core's long edges are taken by the coil ports.
 *
 * The load coils of stage 1 and stage 2 return to their own rails v1 and
 * v2, each with its own array and a 3 Ohm rsil to vcc. With one shared
@@ -105,10 +106,10 @@ xrbb3  iref3 bb3   gnd   rppd w=1u l=1.54u b=0         $ 470R
 * tolerate 5 pH in front of every array.
 
 * common-base rails, one rsil a stage
-* The common-base bases sit on their rails inside the core, each pair
-* drawn next to the inner feeds of its plates. Extraction gives that
-* path no inductance, and the drawn length is held to what sp and K
-* tolerate at every corner.
+* The common-base bases sit on their rails inside the core, drawn within
+* 7.7 um of the inner feeds of their plates. Extraction gives that path
+* no inductance. Strap models of the drawn lengths put back into the
+* extracted sp decks kept K above 50 at every corner.
 xrcb1  vb2   cb1   gnd   rsil w=1u l=1.57u b=0                      $ 20R, keeps the two rails from one high-Q loop
 xccb1a cb1   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u         $ 0.22 pF, RF ground of the rail
 xccb1b cb1   gnd   gnd   cap_rfcmim w=12u l=12u wfeed=10.8u
