@@ -6,7 +6,7 @@ PYTHON  ?= python3
 VENV    := .venv
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BENCHES := sp noise p1db power startup func imb loops
+BENCHES := sp noise p1db power startup func imb loops model
 CORNERS_ALL := tt slow_hot slow_cold fast_cold fast_hot
 CROSSED     := slow_cold_high fast_hot_low hbt_slow_passive_fast hbt_fast_passive_slow
 CROSSED_BENCHES := sp noise power startup loops
