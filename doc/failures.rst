@@ -501,3 +501,45 @@ operating point, although the schematic converged. Stage 1 runs at
 the DC iteration limit (itl2=1000, in the [spice] options of both
 configurations) lets source stepping finish. gmin of 1e-10 and rshunt of
 1 TOhm also converged, and itl1 or itl4 alone did not.
+
+1.45 Output node of the model fitted to S22
+-------------------------------------------
+
+The first fit took the model's output node from the amplifier's S22 as a
+parallel R, L and C over 120 to 160 GHz. It gave a negative L and C at
+every corner (about -27 pH and -44 fF at tt), because the output is
+matched through the series Cout, so its admittance falls with frequency
+across the band. Only R2 is now taken from S22, as the parallel
+resistance at 140 GHz. The two nodes are fitted to the measured stage
+transfers, from the incident wave to the stage-1 tank o1 and from o1 to
+the output, and gm2 follows from R2. Model S21 at 140 GHz then lies
+within 0.04 dB of the extracted amplifier at every corner.
+
+1.46 Stage 1 with no measurable compression
+-------------------------------------------
+
+At fast_hot the stage-1 gain fell by only 0.009 dB between the two
+transient powers, and the first fit refused the run because no tanh
+matched it. A stage whose gain falls by less than 0.01 dB, or rises, is
+now given the compression current that falls by exactly 0.01 dB at the
+higher power. That is the least that the runs can resolve, so the model
+never compresses later than the transistors.
+
+1.47 Transient powers of the model bench
+----------------------------------------
+
+The first amp_tran.sp ran both transients in a foreach loop that chose
+the power with `if $run eq a`. ngspice compares numbers with eq, so both
+runs took the second power and the two gains differed by exactly the
+6 dB step. The two runs are now written out one after the other, and each
+prints its power, which the fit reads back.
+
+1.48 Planted interstage fault below the least MIM plate
+-------------------------------------------------------
+
+The first planted fault put Cm at a tenth of its area, 0.84 um square.
+That is under the kit's least MIM width, and the extraction gave no
+cap_cmim for it at all, so the fault removed Cm rather than mistuning
+it. The fault now draws Cm at ten times its area, 8.41 um square, which
+passes LVS in a copy and takes the model's S21 at 140 GHz at tt from
+15.77 to 14.02 dB.
