@@ -39,17 +39,25 @@ GROUPS = [
 SUM_TOLERANCE = 1e-3
 
 
-def output_density(path):
+def output_density_db(path):
     sweep = read_vectors(path, "frequency", ["onoise_spectrum"],
                          types={"onoise_spectrum": DENSITY_TYPE})
-    density_db = power_db(sweep["onoise_spectrum"])
-    return 10 ** (value_at(sweep["frequency"], density_db, CARRIER_HZ) / 10)
+    return sweep["frequency"], power_db(sweep["onoise_spectrum"])
+
+
+def voltage_gain_db(path):
+    sweep = read_vectors(path, "frequency", ["vout"], complex_data=True)
+    return sweep["frequency"], magnitude_db(sweep["vout"])
+
+
+def output_density(path):
+    frequency, density_db = output_density_db(path)
+    return 10 ** (value_at(frequency, density_db, CARRIER_HZ) / 10)
 
 
 def voltage_gain_squared(path):
-    sweep = read_vectors(path, "frequency", ["vout"], complex_data=True)
-    gain_db = magnitude_db(sweep["vout"])
-    return 10 ** (value_at(sweep["frequency"], gain_db, CARRIER_HZ) / 10)
+    frequency, gain_db = voltage_gain_db(path)
+    return 10 ** (value_at(frequency, gain_db, CARRIER_HZ) / 10)
 
 
 def source_density(gain_squared):

@@ -20,8 +20,8 @@ MATCH_BAND_HZ = (130e9, 150e9)
 STABILITY_BAND_HZ = (1e9, 300e9)
 
 
-def read_mixed_mode(path):
-    """Frequency and mixed-mode S of the inp, inn, outp, outn sweep."""
+def read_single_ended(path):
+    """Four-port network of the inp, inn, outp, outn sweep, 50 ohm ports."""
     names = [f"s_{row}_{column}" for row in range(1, PORTS + 1) for column in range(1, PORTS + 1)]
     sweep = read_vectors(path, "frequency", names, complex_data=True)
     frequency = sweep["frequency"]
@@ -31,12 +31,17 @@ def read_mixed_mode(path):
         for column in range(PORTS):
             single_ended[:, row, column] = sweep[f"s_{row + 1}_{column + 1}"]
 
-    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
-                           s=single_ended, z0=PORT_OHM)
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
+                        s=single_ended, z0=PORT_OHM)
+
+
+def read_mixed_mode(path):
+    """Frequency and mixed-mode S of the inp, inn, outp, outn sweep."""
+    network = read_single_ended(path)
     network.se2gmm(p=2)
     if not np.allclose(network.z0, MIXED_MODE_OHM):
         raise Refusal(f"mixed-mode reference impedances are {network.z0[0]}")
-    return frequency, network.s
+    return network.f, network.s
 
 
 def rollett(two_port):
