@@ -147,9 +147,11 @@ During the 100 ns supply ramp Q1 reaches up to 1.56 V VCE for under 50 ns, becau
 
 ## 7 Curves
 
-The curves below come from `make plots`, which runs the sp and noise testbenches on the extracted core at tt and plots them with doc/plot_curves.py.
+The curves below are drawn by `make plots` (doc/plot_corners.py) from the sp and noise testbenches of a whole sign-off run on the extracted core, at every corner. The band from 125 to 155 GHz is shaded and the limits of section 5 are drawn as dashed red lines. The committed pictures come from the signoff run of 8585f4c, and the noise figure is computed as meas/noise.py computes it at 140 GHz.
 
-![S-parameters and noise figure at tt, extracted core](curves_tt.png)
+![Differential S21, S11 and S22 at every corner, extracted core](plots/sparams.png)
+
+![Noise figure at every corner, extracted core](plots/nf.png)
 
 ## 8 Layout
 
