@@ -14,7 +14,9 @@ from meas import CARRIER_HZ, Refusal
 from meas.band import magnitude_db
 from meas.fundamental import decibel
 from meas.noise import noise_factor, output_density_db, voltage_gain_db
+from meas.guard import check_log
 from meas.sp import GAIN_BAND_HZ, MATCH_BAND_HZ, read_mixed_mode
+from meas.views import check_extracted
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -40,7 +42,8 @@ def run_folder(run, bench, corner):
     folder = Path(run) / "spec" / bench / corner
     if not folder.is_dir():
         raise Refusal(f"{folder}: missing")
-    return folder
+    check_log(folder)
+    return check_extracted(folder)
 
 
 def differential_db(run, corner):
@@ -85,11 +88,12 @@ def dress(axis, label):
     axis.grid(True, linewidth=0.3)
 
 
-def footer(figure, run, run_name):
-    figure.text(0.01, 0.01, f"Extracted core, {run_name} ({run})", fontsize=7, color="0.3")
+def footer(figure, run_name):
+    figure.text(0.01, 0.01, f"Extracted core, bias blocks as schematics, {run_name}",
+                fontsize=7, color="0.3")
 
 
-def plot_sparams(curves, rows, run, run_name, output):
+def plot_sparams(curves, rows, run_name, output):
     figure, axes = plt.subplots(1, 3, figsize=(11, 3.6), dpi=DPI)
     for axis, name in zip(axes, ["S21", "S11", "S22"]):
         for corner, (frequency, values) in curves.items():
@@ -105,12 +109,12 @@ def plot_sparams(curves, rows, run, run_name, output):
 
     figure.suptitle("SNOLA differential S-parameters at every corner", fontsize=10)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, run, run_name)
+    footer(figure, run_name)
     figure.savefig(output)
     plt.close(figure)
 
 
-def plot_noise(curves, rows, run, run_name, output):
+def plot_noise(curves, rows, run_name, output):
     figure, axis = plt.subplots(figsize=(6, 3.8), dpi=DPI)
     for corner, (frequency, values) in curves.items():
         draw(axis, frequency, values, corner)
@@ -121,7 +125,7 @@ def plot_noise(curves, rows, run, run_name, output):
 
     figure.suptitle("SNOLA noise figure at every corner", fontsize=10)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, run, run_name)
+    footer(figure, run_name)
     figure.savefig(output)
     plt.close(figure)
 
@@ -149,8 +153,8 @@ def main():
 
     output = Path(arguments.out)
     output.mkdir(parents=True, exist_ok=True)
-    plot_sparams(sparams, rows, arguments.run, arguments.run_name, output / "sparams.png")
-    plot_noise(noise, rows, arguments.run, arguments.run_name, output / "nf.png")
+    plot_sparams(sparams, rows, arguments.run_name, output / "sparams.png")
+    plot_noise(noise, rows, arguments.run_name, output / "nf.png")
     for name in ["sparams.png", "nf.png"]:
         print(f"{output / name} {(output / name).stat().st_size // 1024} kB")
 
