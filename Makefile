@@ -11,8 +11,17 @@ CORNERS_ALL := tt slow_hot slow_cold fast_cold fast_hot
 CROSSED     := slow_cold_high fast_hot_low hbt_slow_passive_fast hbt_fast_passive_slow
 CROSSED_BENCHES := sp noise power startup loops
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+COMMIT  := $(shell git describe --always --dirty 2>/dev/null || echo unversioned)
+RUN      ?= build/signoff/snola
+RUN_NAME ?= signoff run of $(COMMIT)
+VIEWS    := build/views
+VIEW_JOBS ?= 5
 
-.PHONY: setup sim corners crossed schematic test gds check plots lock clean
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+.PHONY: setup sim corners crossed schematic test gds check plots plot-gain views lock clean
 
 # ----------------------------------------------------------------------
 # Environment
@@ -86,17 +95,35 @@ check: test gds
 	done
 
 # ----------------------------------------------------------------------
-# Datasheet curves at the typical corner
+# Datasheet plots from a whole run
 # ----------------------------------------------------------------------
-# signoff sim exits 1 when a row is missed at tt, which still leaves its
-# raw files, so the curves are drawn anyway. plot_curves.py refuses a
-# missing or truncated raw file.
-plots: setup gds
+# RUN is the folder that make check leaves. Give RUN and RUN_NAME to plot
+# another run, such as RUN_NAME="signoff run of 8585f4c".
+plots: setup gds plot-gain
+	@test -d $(RUN) || { echo "plots: no run folder $(RUN), run make check or give RUN" >&2; exit 1; }
 	$(KLAYOUT) -r layout/plot_core.py
-	-signoff sim signoff/snola.toml sp --corner tt
-	-signoff sim signoff/snola.toml noise --corner tt
-	PYTHONPATH=. $(VENV)/bin/python doc/plot_curves.py build/signoff/snola.sim.sp/spec/sp/tt \
-	  build/signoff/snola.sim.noise/spec/noise/tt tt doc/curves_tt.png
+	PYTHONPATH=. $(VENV)/bin/python doc/plot_corners.py $(RUN) "$(RUN_NAME)" --out doc/plots
+
+# Gain against input power, drawn into doc/plots/gain_pin.png
+plot-gain:
+
+# ----------------------------------------------------------------------
+# Customer views
+# ----------------------------------------------------------------------
+# signoff sim exits 1 when a row is missed at a slow corner, and still
+# leaves every raw file and card, so meas/views.py refuses a missing or
+# damaged one instead.
+views: setup gds
+	rm -rf $(VIEWS)
+	mkdir -p $(VIEWS)
+	-signoff sim signoff/snola.toml sp model --corner $(subst $(space),$(comma),$(CORNERS_ALL)) \
+	  -j $(VIEW_JOBS) --out $(VIEWS)/run
+	$(VENV)/bin/python -m meas.views $(VIEWS)/run $(VIEWS) $(COMMIT) $(CORNERS_ALL)
+	openvaf model/snola_lna.va -o $(VIEWS)/snola_lna.osdi > $(VIEWS)/run/openvaf.log 2>&1
+	cp model/snola_lna_example.sp $(VIEWS)/example.sp
+	cd $(VIEWS) && ngspice -b example.sp > run/example.log 2>&1
+	@grep -E "^s21_140_db += " $(VIEWS)/run/example.log || \
+	  { echo "views: example.sp printed no gain, see $(VIEWS)/run/example.log" >&2; exit 1; }
 
 # ----------------------------------------------------------------------
 # Developer only: copy the frozen limits beside the project
