@@ -118,12 +118,12 @@ views: setup gds
 	mkdir -p $(VIEWS)
 	-signoff sim signoff/snola.toml sp model --corner $(subst $(space),$(comma),$(CORNERS_ALL)) \
 	  -j $(VIEW_JOBS) --out $(VIEWS)/run
-	$(VENV)/bin/python -m meas.views $(VIEWS)/run $(VIEWS) $(COMMIT) $(CORNERS_ALL)
+	$(VENV)/bin/python -m meas.views write $(VIEWS)/run $(VIEWS) $(COMMIT) $(CORNERS_ALL)
 	openvaf model/snola_lna.va -o $(VIEWS)/snola_lna.osdi > $(VIEWS)/run/openvaf.log 2>&1
 	cp model/snola_lna_example.sp $(VIEWS)/example.sp
 	cd $(VIEWS) && ngspice -b example.sp > run/example.log 2>&1
-	@grep -E "^s21_140_db += " $(VIEWS)/run/example.log || \
-	  { echo "views: example.sp printed no gain, see $(VIEWS)/run/example.log" >&2; exit 1; }
+	$(VENV)/bin/python -m meas.views example $(VIEWS)/run/example.log \
+	  $(VIEWS)/run/spec/model/tt/command.log
 
 # ----------------------------------------------------------------------
 # Developer only: copy the frozen limits beside the project

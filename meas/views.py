@@ -12,12 +12,16 @@ from pathlib import Path
 from meas import Refusal
 from meas.guard import check_log
 from meas.model import PARAMETERS
+from meas.runlog import value
 from meas.sp import read_single_ended
 
 LIMITS = Path("signoff/snola.limits.toml")
 MODEL_TYPE = "snola_lna"
 FITTED_NAME = "snola_fit"
 PORT_NAMES = ["inp", "inn", "outp", "outn"]
+
+# The example deck and the model bench print the gain to 6 digits
+EXAMPLE_TOLERANCE_DB = 0.01
 
 # signoff names the source of each cell in the header of cells.spice
 EXTRACTED = re.compile(r"^\* snola_core, extracted by Magic$", re.MULTILINE)
@@ -136,35 +140,71 @@ def write_card(card_path, output, corner, commit):
 
 
 # ----------------------------------------------------------------------
+# Example deck
+# ----------------------------------------------------------------------
+
+def read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise Refusal(f"{path}: missing")
+    return path.read_text(errors="replace")
+
+
+def check_example(example_log, command_log):
+    """Gain of the example deck against the model bench's at the same corner."""
+    example = value(read_text(example_log), "s21_140_db")
+    fitted = value(read_text(command_log), "s21_140_db")
+    if not abs(example - fitted) <= EXAMPLE_TOLERANCE_DB:
+        raise Refusal(f"example gives S21 = {example:.4f} dB at 140 GHz, the model bench {fitted:.4f} dB")
+    return example
+
+
+# ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
 
+def write_views(arguments):
+    run, out = Path(arguments.run), Path(arguments.out)
+    if not run.is_dir():
+        raise Refusal(f"{run}: no such run folder")
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for corner in arguments.corners:
+        written.append(write_touchstone(sp_folder(run, corner) / "sp.raw",
+                                        out / f"snola_{corner}.s4p",
+                                        touchstone_comments(corner, arguments.commit)))
+        written.append(write_card(model_folder(run, corner) / "lna.spice",
+                                  out / f"snola_lna_{corner}.spice",
+                                  corner, arguments.commit))
+    for path in written:
+        print(path)
+
+
+def compare_example(arguments):
+    gain_db = check_example(arguments.example_log, arguments.command_log)
+    print(f"example.sp: S21 = {gain_db:.3f} dB at 140 GHz, as the model bench gives")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Customer views from a signoff sim run of sp and model")
-    parser.add_argument("run", help="run folder, such as build/views/run")
-    parser.add_argument("out", help="folder for the views")
-    parser.add_argument("commit", help="commit the run was made from")
-    parser.add_argument("corners", nargs="+")
+    commands = parser.add_subparsers(required=True)
+    write = commands.add_parser("write", help="Touchstone files and model cards")
+    write.add_argument("run", help="run folder, such as build/views/run")
+    write.add_argument("out", help="folder for the views")
+    write.add_argument("commit", help="commit the run was made from")
+    write.add_argument("corners", nargs="+")
+    write.set_defaults(action=write_views)
+    example = commands.add_parser("example", help="gain of the example deck against the model bench")
+    example.add_argument("example_log")
+    example.add_argument("command_log")
+    example.set_defaults(action=compare_example)
     arguments = parser.parse_args()
 
-    run, out = Path(arguments.run), Path(arguments.out)
     try:
-        if not run.is_dir():
-            raise Refusal(f"{run}: no such run folder")
-        out.mkdir(parents=True, exist_ok=True)
-        written = []
-        for corner in arguments.corners:
-            written.append(write_touchstone(sp_folder(run, corner) / "sp.raw",
-                                            out / f"snola_{corner}.s4p",
-                                            touchstone_comments(corner, arguments.commit)))
-            written.append(write_card(model_folder(run, corner) / "lna.spice",
-                                      out / f"snola_lna_{corner}.spice",
-                                      corner, arguments.commit))
+        arguments.action(arguments)
     except Refusal as error:
         print(f"views: refused: {error}", file=sys.stderr)
         sys.exit(2)
-    for path in written:
-        print(path)
 
 
 if __name__ == "__main__":

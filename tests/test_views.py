@@ -13,7 +13,7 @@ import skrf
 
 from meas import Refusal
 from meas.rawfile import read_vectors
-from meas.views import renamed_card, touchstone_comments, write_card, write_touchstone
+from meas.views import check_example, renamed_card, touchstone_comments, write_card, write_touchstone
 from support import CASES, ROOT
 
 PORTS = 4
@@ -143,6 +143,51 @@ def test_missing_card_refused(tmp_path):
 
 
 # ----------------------------------------------------------------------
+# Example deck
+# ----------------------------------------------------------------------
+
+BENCH_LOG = "gm1_ms = 50.8\ns21_140_db = 15.769\namp_s21_140_db = 15.8016\n"
+
+
+def example_logs(tmp_path, example_text, bench_text=BENCH_LOG):
+    (tmp_path / "example.log").write_text(example_text)
+    (tmp_path / "command.log").write_text(bench_text)
+    return tmp_path / "example.log", tmp_path / "command.log"
+
+
+def test_example_agrees_with_bench(tmp_path):
+    example = "No. of Data Rows : 101\ns21_140_db          =  1.576905e+01\n"
+    assert check_example(*example_logs(tmp_path, example)) == pytest.approx(15.76905)
+
+
+@pytest.mark.parametrize("example, bench", [
+    ("s21_140_db = 15.80\n", BENCH_LOG),
+    ("s21_140_db = 15.769\n", "s21_140_db = 15.80\namp_s21_140_db = 15.769\n"),
+    ("s21_140_db = -15.769\n", BENCH_LOG),
+], ids=["example high", "bench high", "sign"])
+def test_example_off_the_bench_refused(tmp_path, example, bench):
+    with pytest.raises(Refusal, match="model bench"):
+        check_example(*example_logs(tmp_path, example, bench))
+
+
+@pytest.mark.parametrize("example, bench, reason", [
+    ("Error: no such model\n", BENCH_LOG, "no line"),
+    ("s21_140_db = failed\n", BENCH_LOG, "does not parse"),
+    ("s21_140_db = 15.769\n", "amp_s21_140_db = 15.769\n", "no line"),
+])
+def test_example_without_gain_refused(tmp_path, example, bench, reason):
+    with pytest.raises(Refusal, match=reason):
+        check_example(*example_logs(tmp_path, example, bench))
+
+
+def test_example_log_missing_refused(tmp_path):
+    example, bench = example_logs(tmp_path, "s21_140_db = 15.769\n")
+    example.unlink()
+    with pytest.raises(Refusal, match="missing"):
+        check_example(example, bench)
+
+
+# ----------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------
 
@@ -165,7 +210,7 @@ def fake_run(folder, ports_run, corners):
 
 
 def views(run, out, *corners):
-    return subprocess.run([sys.executable, "-m", "meas.views", str(run), str(out), "0123abc", *corners],
+    return subprocess.run([sys.executable, "-m", "meas.views", "write", str(run), str(out), "0123abc", *corners],
                           cwd=ROOT, capture_output=True, text=True, timeout=120, check=False)
 
 
