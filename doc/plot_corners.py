@@ -13,15 +13,14 @@ import numpy as np
 from meas import CARRIER_HZ, Refusal
 from meas.band import magnitude_db
 from meas.fundamental import decibel
-from meas.noise import noise_factor, output_density_db, voltage_gain_db
 from meas.guard import check_log
+from meas.noise import noise_factor, output_density_db, voltage_gain_db
 from meas.sp import GAIN_BAND_HZ, MATCH_BAND_HZ, read_mixed_mode
-from meas.views import check_extracted
+from meas.views import LIMITS, bench_folder
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-LIMITS = Path("signoff/snola.limits.toml")
 SPAN_GHZ = (100, 200)
 LIMIT_STYLE = {"color": "red", "linestyle": "--", "linewidth": 1.2}
 DPI = 90
@@ -39,11 +38,9 @@ def read_limits(path):
 
 
 def run_folder(run, bench, corner):
-    folder = Path(run) / "spec" / bench / corner
-    if not folder.is_dir():
-        raise Refusal(f"{folder}: missing")
+    folder = bench_folder(run, bench, corner)
     check_log(folder)
-    return check_extracted(folder)
+    return folder
 
 
 def differential_db(run, corner):

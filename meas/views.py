@@ -41,16 +41,9 @@ def check_extracted(folder):
     return folder
 
 
-def sp_folder(run, corner):
-    folder = Path(run) / "spec" / "sp" / corner
-    if not folder.is_dir():
-        raise Refusal(f"{folder}: missing")
-    check_log(folder)
-    return check_extracted(folder)
-
-
-def model_folder(run, corner):
-    folder = Path(run) / "spec" / "model" / corner
+def bench_folder(run, bench, corner):
+    """Run folder of one bench at one corner, on the extracted core."""
+    folder = Path(run) / "spec" / bench / corner
     if not folder.is_dir():
         raise Refusal(f"{folder}: missing")
     return check_extracted(folder)
@@ -170,10 +163,12 @@ def write_views(arguments):
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for corner in arguments.corners:
-        written.append(write_touchstone(sp_folder(run, corner) / "sp.raw",
+        sp = bench_folder(run, "sp", corner)
+        check_log(sp)
+        written.append(write_touchstone(sp / "sp.raw",
                                         out / f"snola_{corner}.s4p",
                                         touchstone_comments(corner, arguments.commit)))
-        written.append(write_card(model_folder(run, corner) / "lna.spice",
+        written.append(write_card(bench_folder(run, "model", corner) / "lna.spice",
                                   out / f"snola_lna_{corner}.spice",
                                   corner, arguments.commit))
     for path in written:
