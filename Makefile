@@ -104,7 +104,7 @@ plots: setup gds plot-gain
 	$(KLAYOUT) -r layout/plot_core.py
 	PYTHONPATH=. $(VENV)/bin/python doc/plot_corners.py $(RUN) "$(RUN_NAME)" --out doc/plots
 
-# Gain against input power, drawn into doc/plots/gain_pin.png
+# Placeholder for the plot of gain against input power
 plot-gain:
 
 # ----------------------------------------------------------------------
