@@ -12,7 +12,7 @@ CROSSED     := slow_cold_high fast_hot_low hbt_slow_passive_fast hbt_fast_passiv
 CROSSED_BENCHES := sp noise power startup loops
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup sim corners crossed schematic test gds check plots lock clean
+.PHONY: setup sim corners crossed schematic datasheet test gds check plots lock clean
 
 # ----------------------------------------------------------------------
 # Environment
@@ -43,7 +43,7 @@ corners: setup
 	  mkdir -p build/corners/$$corner; \
 	  cp build/signoff/snola.sim.power/spec/power/$$corner/run.log build/corners/$$corner/power.log; \
 	done
-	$(VENV)/bin/python doc/results_table.py bias build/corners
+	PYTHONPATH=. $(VENV)/bin/python doc/datasheet.py bias build/corners
 
 # ----------------------------------------------------------------------
 # The same rows on the schematic core, for the datasheet
@@ -52,8 +52,20 @@ corners: setup
 # its extraction, and no wire load. Missed rows do not stop the run.
 schematic: setup
 	-signoff sim signoff/snola.toml sp noise func p1db --schematic --out build/schematic
-	$(VENV)/bin/python doc/results_table.py compare build/signoff/snola/spec/values.csv \
+	PYTHONPATH=. $(VENV)/bin/python doc/datasheet.py compare build/signoff/snola/spec/values.csv \
 	  build/schematic/spec/values.csv
+
+# ----------------------------------------------------------------------
+# Datasheet and README table from a sign-off run
+# ----------------------------------------------------------------------
+# RUN is the folder of signoff run signoff/snola.toml and RUN_NAME names
+# it in the text. SCHEMATIC and CORNERS add the make schematic and make
+# corners runs when they were made.
+datasheet: setup
+	@test -n "$(RUN)" -a -n "$(RUN_NAME)" || \
+	  { echo "usage: make datasheet RUN=folder RUN_NAME=name [SCHEMATIC=folder] [CORNERS=folder]" >&2; exit 2; }
+	PYTHONPATH=. $(VENV)/bin/python doc/datasheet.py sheet "$(RUN)" "$(RUN_NAME)" \
+	  $(if $(SCHEMATIC),--schematic "$(SCHEMATIC)") $(if $(CORNERS),--corners "$(CORNERS)")
 
 # ----------------------------------------------------------------------
 # Short benches at the crossed corners, outside CI
