@@ -59,13 +59,14 @@ schematic: setup
 # Datasheet and README table from a sign-off run
 # ----------------------------------------------------------------------
 # RUN is the folder of signoff run signoff/snola.toml and RUN_NAME names
-# it in the text. SCHEMATIC and CORNERS add the make schematic and make
-# corners runs when they were made.
+# it in the text. CORE adds the run of signoff/snola_core.toml, and
+# SCHEMATIC and CORNERS the make schematic and make corners runs.
 datasheet: setup
 	@test -n "$(RUN)" -a -n "$(RUN_NAME)" || \
-	  { echo "usage: make datasheet RUN=folder RUN_NAME=name [SCHEMATIC=folder] [CORNERS=folder]" >&2; exit 2; }
+	  { echo "usage: make datasheet RUN=folder RUN_NAME=name [CORE=folder] [SCHEMATIC=folder] [CORNERS=folder]" >&2; exit 2; }
 	PYTHONPATH=. $(VENV)/bin/python doc/datasheet.py sheet "$(RUN)" "$(RUN_NAME)" \
-	  $(if $(SCHEMATIC),--schematic "$(SCHEMATIC)") $(if $(CORNERS),--corners "$(CORNERS)")
+	  $(if $(CORE),--core "$(CORE)") $(if $(SCHEMATIC),--schematic "$(SCHEMATIC)") \
+	  $(if $(CORNERS),--corners "$(CORNERS)")
 
 # ----------------------------------------------------------------------
 # Short benches at the crossed corners, outside CI

@@ -137,10 +137,10 @@ def read_report_file(path):
         raise Refusal(f"{path}: missing")
     try:
         report = json.loads(path.read_text())
-        statuses = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+        statuses = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
         faults = {item["name"]: item for item in report["checks"].get("faults", {}).get("items", [])}
         return {"name": report["name"], "verdict": report["verdict"], "spec": statuses,
-                "faults": faults}
+                "faults": faults, "checks": report["checks"]}
     except (ValueError, KeyError, TypeError) as error:
         raise Refusal(f"{path}: {type(error).__name__}: {error}") from error
 
@@ -396,13 +396,15 @@ def patch_summary(path):
     return text[:1].upper() + text[1:]
 
 
-def fault_table(run_config, report):
+def fault_table(reports):
+    """Faults of every configuration, with the result of its run if given."""
     lines = []
     for path in sorted((ROOT / "signoff").glob("*.toml")):
         if path.name.endswith(".limits.toml"):
             continue
+        report = reports.get(path.stem)
         for fault in read_toml(path).get("fault", []):
-            if path.name == run_config.name:
+            if report is not None:
                 item = report["faults"].get(fault["name"])
                 if item is None:
                     result = "not run"
@@ -411,10 +413,22 @@ def fault_table(run_config, report):
                 else:
                     result = f"not caught ({item['status']}): {item['text']}"
             else:
-                result = f"not in this run ({path.name})"
+                result = f"signoff/{path.name} was not run for this datasheet"
             lines.append([fault["name"], f"signoff/{path.name}", patch_summary(fault["patch"]),
                           fault["fails"], result])
     return table(["Fault", "Configuration", "Planted", "Caught by", "Result"], lines)
+
+
+def core_table(report):
+    lines = []
+    for name, check in report["checks"].items():
+        if check["status"] == "n/a":
+            continue
+        for item in check["items"]:
+            lines.append([name, item["name"], item["status"], item["text"]])
+        for note in check.get("notes", []):
+            lines.append([name, "note", "", note])
+    return table(["Check", "Item", "Status", "Result"], lines)
 
 
 def pending_table(pending):
@@ -432,11 +446,12 @@ def corner_conditions(config):
 # ----------------------------------------------------------------------
 # Datasheet and README
 # ----------------------------------------------------------------------
-def fields(run, run_name, schematic=None, corners_folder=None, config_path=CONFIG):
+def fields(run, run_name, schematic=None, corners_folder=None, core=None, config_path=CONFIG):
     config = read_config(config_path)
     corners = corner_names(config)
     values = read_values(Path(run) / "spec" / "values.csv", config)
     report = read_report(run)
+    reports = {report["name"]: report}
     pending = read_pending()
     pending_keys = {key for key, _ in pending}
     parameters, agreement = model_tables(run, corners)
@@ -445,7 +460,7 @@ def fields(run, run_name, schematic=None, corners_folder=None, config_path=CONFI
         schematic_values = read_values(Path(schematic) / "spec" / "values.csv", config)
         compare = ("The rows in dB whose schematic and extracted figures differ by more than "
                    f"{COMPARE_DB} dB at some corner are listed below, from `make schematic` "
-                   f"({schematic}) beside {run_name}.\n\n"
+                   f"beside {run_name}.\n\n"
                    + compare_table(config, values, schematic_values)
                    + "\n\nThe compression and noise parts of the same schematic runs are given below.\n\n"
                    + part_table(schematic, corners, "schematic"))
@@ -453,13 +468,24 @@ def fields(run, run_name, schematic=None, corners_folder=None, config_path=CONFI
         compare = "The schematic comparison (`make schematic`) was not run for this datasheet."
 
     if corners_folder:
-        bias_source = f"`make corners` ({corners_folder}), which runs the power testbench at every corner"
+        bias_source = "`make corners`, which runs the power testbench at every corner"
     else:
         bias_source = (f"the power testbench of {run_name}, which runs at {corners[0]} alone, "
                        "because `make corners` was not run for this datasheet")
 
+    if core:
+        core_report = read_report(core)
+        reports[core_report["name"]] = core_report
+        core_checks = (f"The checks of signoff/{core_report['name']}.toml are listed below, from the "
+                       f"run of that configuration given with {run_name}, which ended with SIGNOFF "
+                       f"{core_report['verdict']}.\n\n"
+                       + core_table(core_report))
+    else:
+        core_checks = "Its run was not given for this datasheet, so its results are not listed here."
+
     return {
         "run_name": run_name,
+        "core_checks": core_checks,
         "verdict": report["verdict"],
         "corners": corner_conditions(config),
         "typical": typical_table(config, values, report, pending_keys),
@@ -471,7 +497,7 @@ def fields(run, run_name, schematic=None, corners_folder=None, config_path=CONFI
         "bias": bias_table(run, corners, corners_folder),
         "model_parameters": parameters,
         "model_agreement": agreement,
-        "faults": fault_table(Path(config_path), report),
+        "faults": fault_table(reports),
         "pending": pending_table(pending),
     }
 
@@ -495,8 +521,8 @@ def readme_text(readme, values):
     return readme[:begin] + block + readme[end:]
 
 
-def write_sheet(run, run_name, schematic=None, corners_folder=None):
-    values = fields(run, run_name, schematic, corners_folder)
+def write_sheet(run, run_name, schematic=None, corners_folder=None, core=None):
+    values = fields(run, run_name, schematic, corners_folder, core)
     sheet = (f"<!-- generated by doc/datasheet.py from {run_name}; do not edit -->\n"
              + fill(TEMPLATE.read_text(), values))
     readme = readme_text(README.read_text(), values)
@@ -518,6 +544,7 @@ def main(argv):
     sheet.add_argument("run_name")
     sheet.add_argument("--schematic")
     sheet.add_argument("--corners")
+    sheet.add_argument("--core")
     bias = commands.add_parser("bias", help="print the bias table of make corners")
     bias.add_argument("folder")
     compare = commands.add_parser("compare", help="print schematic against extracted rows")
@@ -527,7 +554,8 @@ def main(argv):
 
     try:
         if arguments.command == "sheet":
-            write_sheet(arguments.run, arguments.run_name, arguments.schematic, arguments.corners)
+            write_sheet(arguments.run, arguments.run_name, arguments.schematic, arguments.corners,
+                        arguments.core)
         elif arguments.command == "bias":
             corners = corner_names(read_config())
             print(bias_table(None, corners, arguments.folder))

@@ -228,7 +228,19 @@ def test_whole_sheet(tmp_path):
     faults = rows(values["faults"], "Fault")
     assert faults["startup_wrong_node"][0]["Result"] == "caught by spec:startup"
     assert faults["model_s21"][0]["Result"].startswith("not caught (fail)")
-    assert faults["layout_strap"][0]["Result"].startswith("not in this run")
+    assert faults["layout_strap"][0]["Result"] == "signoff/snola_core.toml was not run for this datasheet"
+
+
+def test_core_run(tmp_path):
+    core = tmp_path / "core"
+    core.mkdir()
+    shutil.copy(CASES / "datasheet_core_report.json", core / "report.json")
+    values = datasheet.fields(small_run(tmp_path / "run"), "run of the case", core=core)
+    assert rows(values["faults"], "Fault")["layout_strap"][0]["Result"] == "caught by lvs:snola_core"
+    checks = rows(values["core_checks"], "Check")
+    assert checks["lvs"][0]["Result"] == "69 devices and 31 ports match"
+    assert (checks["spec"][0]["Item"], checks["spec"][0]["Status"]) == ("core_s21_140", "fail")
+    assert "lock" not in checks
 
 
 def test_missing_report_fails(tmp_path):

@@ -74,7 +74,7 @@ The other targets are listed below. Everything they write under build/ is built 
 | `make datasheet RUN=folder RUN_NAME=name` | doc/datasheet.md and the results table above, from the run folder of `signoff run signoff/snola.toml` (build/signoff/snola) |
 | `make test` | The tests of the reduction code and the datasheet generator |
 
-`make datasheet` also takes `SCHEMATIC=build/schematic` after `make schematic` and `CORNERS=build/corners` after `make corners`, and then adds the schematic comparison and the bias at every corner. The crossed corners are slow and cold at the high supply, fast and hot at the low supply, and the HBT corners against the opposite passive corners. `make lock` copies the frozen limits from the project's shared folder and is for developers only.
+`make datasheet` also takes `CORE=build/signoff/snola_core` after `signoff run signoff/snola_core.toml`, `SCHEMATIC=build/schematic` after `make schematic` and `CORNERS=build/corners` after `make corners`, and then adds the checks of the drawn core, the schematic comparison and the bias at every corner. The crossed corners are slow and cold at the high supply, fast and hot at the low supply, and the HBT corners against the opposite passive corners. `make lock` copies the frozen limits from the project's shared folder and is for developers only.
 
 ## 4 Files
 

@@ -130,7 +130,7 @@ The fitted parameters of {{run_name}} are given below.
 
 {{model_parameters}}
 
-The model is compared with the extracted amplifier at 140 GHz in the table below. The difference in S21 is the figure of the model_match row, which must stay within 0.5 dB, and OIP3 is recorded without a limit.
+The model is compared with the extracted amplifier at 140 GHz in the table below, from the same run. The difference in S21 is the figure of the model_match row, which must stay within 0.5 dB, and OIP3 is recorded without a limit.
 
 {{model_agreement}}
 
@@ -186,11 +186,11 @@ The straps, as drawn, are listed below with the length entered in netlist/snola_
 | o2 | 15 | 22.3 (p), 20.8 (n) |
 | v2 | 1 | 1 |
 
-DRC with the kit's KLayout deck, LVS and the extraction of the core are made by signoff/snola_core.toml, which also holds one row on the extracted core (core_s21_140). That configuration is not part of {{run_name}}.
+DRC with the kit's KLayout deck, LVS and the extraction of the core are made by signoff/snola_core.toml, which also holds one row on the extracted core (core_s21_140). {{core_checks}}
 
 ## 9 Planted faults
 
-Each fault below is a patch applied to a copy of the tree, and the check named in the table must fail on it. The result is the one that {{run_name}} gave.
+Each fault below is a patch applied to a copy of the tree, and the check named in the table must fail on it. The results of signoff/snola.toml come from {{run_name}}.
 
 {{faults}}
 
