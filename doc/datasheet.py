@@ -100,7 +100,7 @@ def read_toml(path):
 
 def read_config(path=CONFIG):
     config = read_toml(path)
-    merged = {"corner": [], "spec": [], "fault": list(config.get("fault", []))}
+    merged = {"corner": [], "spec": []}
     if "include" in config:
         base = read_toml(ROOT / config["include"])
         merged["corner"] += base.get("corner", [])
@@ -181,6 +181,8 @@ def read_values(path, config):
         corner, condition = split_where(record["where"] or "")
         if corner not in corners:
             raise Refusal(f"{place}: unknown corner in '{record['where']}'")
+        if "samples" not in spec and condition not in [key for key, _ in conditions(spec)]:
+            raise Refusal(f"{place}: unknown condition in '{record['where']}'")
         if (record["unit"] or "") != spec.get("unit", ""):
             raise Refusal(f"{place}: unit '{record['unit']}' for {spec['name']}")
         try:

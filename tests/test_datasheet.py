@@ -129,6 +129,8 @@ def test_missing_values_fail(config, tmp_path):
     ("s21_041,tt,15.1,dB,schematic", "unknown row"),
     ("s21_140,tt,15.1,dBm,schematic", "unit"),
     ("s21_140,tt,15.3,dB,schematic", "2 values"),
+    ("startup,tt tramp=2e-07,0.09,us,schematic", "unknown condition"),
+    ("s21_140,tt tramp=1e-07,15.1,dB,schematic", "unknown condition"),
 ])
 def test_garbled_values_fail(config, tmp_path, line, message):
     lines = (CASES / "datasheet_values.csv").read_text().splitlines() + [line]
