@@ -56,7 +56,7 @@ No stress beyond the operating range was simulated, so the ratings below are the
 |---|---|---|
 | Supply vcc | 2.625 V | highest supply simulated |
 | Ambient temperature | −40 to 85 °C | simulated range |
-| VCE of any npn13G2, biased | 1.4 V | BVCEO of the kit |
+| VCE of any npn13G2, steady state | 1.4 V | BVCEO of the kit |
 | VCB of any npn13G2 | 3.8 V | BVCBO of the kit |
 | Reverse VEB of any npn13G2 | 1.0 V | BVEBO of the kit |
 
