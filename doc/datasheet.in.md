@@ -108,7 +108,7 @@ The table below gives every corner row at each corner, from the same run.
 
 At slow_hot the two cascode cells offer 22.5 dB of maximum available gain at 140 GHz on the schematic, and the Q-12 coils take 4.05 dB of it. With every coil lossless the same networks would give 15.8 dB, because the band from 125 to 155 GHz holds each cascode load at 200 to 300 Ω. Three recorded attempts at the network values and emitter counts reached 11.75 dB with the planned bias, so the slow_hot rows are out of reach within the two-stage plan and the Q of 12. At slow_hot Q1 and Q2 alone give 4.8 of F − 1 on the schematic, against 5.31 for 8 dB, so the noise row needs quieter stage-1 devices at 85 °C.
 
-On the extracted core the wiring adds 7 to 14 fF to each RF net and the drawn straps put 30 pH into the stage-1 tank, so Ld1 sits at the kit's least coil of 20 pH. Three recorded re-tunes of the coils (doc/failures.rst 1.42) leave the band at tt and slow_cold and S21 at slow_cold open.
+On the extracted core the wiring adds 7 to 14 fF to each RF net and the drawn straps put 30 pH into the stage-1 tank, so Ld1 sits at the kit's least coil of 20 pH. Three recorded re-tunes of the coils (doc/failures.rst 1.42) leave the band at tt and slow_cold and S21 at slow_cold open. The schematic of an earlier build, tuned with estimated wire loads, gave 18.39 dB of S21 at 140 GHz at tt.
 
 The compression and noise of the same run are given below. OP1dB is the IP1dB plus the −40 dBm gain less 1 dB, and each noise part is the share of F − 1 at 140 GHz. The extraction numbers the devices of the core, so the stage devices of both stages count in the part of the extracted core devices, and the rows of Q1 and Q2 read zero.
 
