@@ -472,8 +472,8 @@ def fields(run, run_name, schematic=None, corners_folder=None, core=None, config
     if corners_folder:
         bias_source = "`make corners`, which runs the power testbench at every corner"
     else:
-        bias_source = (f"the power testbench of {run_name}, which runs at {corners[0]} alone, "
-                       "because `make corners` was not run for this datasheet")
+        bias_source = (f"the power testbench of {run_name}, which runs at {corners[0]} alone. "
+                       "`make corners` was not run for this datasheet")
 
     if core:
         core_report = read_report(core)
@@ -483,7 +483,8 @@ def fields(run, run_name, schematic=None, corners_folder=None, core=None, config
                        f"{core_report['verdict']}.\n\n"
                        + core_table(core_report))
     else:
-        core_checks = "Its run was not given for this datasheet, so its results are not listed here."
+        core_checks = ("No run of that configuration was given for this datasheet, so its results "
+                       "are not listed.")
 
     return {
         "run_name": run_name,

@@ -180,7 +180,7 @@ The coils are tuned for the extracted core, so the schematic core, without the 7
 
 ## 6 Bias
 
-The plan budgets 5 mA for stage 1, 6 mA for stage 2 and 0.8 mA for the bias blocks. The bias below comes from the power testbench of signoff run of 8585f4c, which runs at tt alone, because `make corners` was not run for this datasheet. Stage 1 runs above its 5 mA at tt, because its emitters lost the series resistance of Le1.
+The plan budgets 5 mA for stage 1, 6 mA for stage 2 and 0.8 mA for the bias blocks. The bias below comes from the power testbench of signoff run of 8585f4c, which runs at tt alone. `make corners` was not run for this datasheet. Stage 1 runs above its 5 mA at tt, because its emitters lost the series resistance of Le1.
 
 | Quantity | Unit | tt | Netlist |
 | --- | --- | --- | --- |
@@ -281,7 +281,7 @@ The straps, as drawn, are listed below with the length entered in netlist/snola_
 | o2 | 15 | 22.3 (p), 20.8 (n) |
 | v2 | 1 | 1 |
 
-DRC with the kit's KLayout deck, LVS and the extraction of the core are made by signoff/snola_core.toml, which also holds one row on the extracted core (core_s21_140). Its run was not given for this datasheet, so its results are not listed here.
+DRC with the kit's KLayout deck, LVS and the extraction of the core are made by signoff/snola_core.toml, which also holds one row on the extracted core (core_s21_140). No run of that configuration was given for this datasheet, so its results are not listed.
 
 ## 9 Planted faults
 
