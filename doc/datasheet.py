@@ -364,13 +364,24 @@ def part_table(run, corners, netlist):
     return table(["Quantity", "Unit"] + corners + ["Netlist"], lines)
 
 
+# A make corners folder must hold the same circuit as the run, so its
+# typical figures must agree with the run's within SAME_CIRCUIT.
+SAME_CIRCUIT = 1e-3
+
+
 def bias_table(run, corners, corners_folder):
     names = [name for name, _, _ in BIAS_ROWS]
+    typical = corners[0]
     if corners_folder:
         figures = corner_figures(lambda corner: Path(corners_folder) / corner / "power.log",
                                  names, corners)
+        if run is not None:
+            own = read_figures(Path(run) / "spec" / "power" / typical / "run.log", names)
+            for name in names:
+                if abs(figures[typical][name] - own[name]) > SAME_CIRCUIT * max(abs(own[name]), 1e-9):
+                    raise Refusal(f"{corners_folder}: {name} at {typical} is {figures[typical][name]}, "
+                                  f"the run has {own[name]}, so the circuits differ")
         return figure_table(BIAS_ROWS, figures, corners, "extracted")
-    typical = corners[0]
     figures = read_figures(Path(run) / "spec" / "power" / typical / "run.log", names)
     lines = [[title, unit, number(figures[name]), "extracted"] for name, title, unit in BIAS_ROWS]
     return table(["Quantity", "Unit", typical, "Netlist"], lines)
@@ -470,7 +481,9 @@ def fields(run, run_name, schematic=None, corners_folder=None, core=None, config
         compare = "The schematic comparison (`make schematic`) was not run for this datasheet."
 
     if corners_folder:
-        bias_source = "`make corners`, which runs the power testbench at every corner"
+        bias_source = (f"`make corners`, which runs the power testbench at every corner, on the "
+                       f"circuit of {run_name}, whose power testbench gave the same figures at "
+                       f"{corners[0]}")
     else:
         bias_source = (f"the power testbench of {run_name}, which runs at {corners[0]} alone. "
                        "`make corners` was not run for this datasheet")

@@ -245,6 +245,29 @@ def test_core_run(tmp_path):
     assert "lock" not in checks
 
 
+def corners_run(folder, edit=None):
+    for index, corner in enumerate(CORNERS):
+        path = folder / corner
+        path.mkdir(parents=True)
+        text = "".join(f"{name} = {number + 1.5 + 10 * index}\n"
+                       for number, (name, _, _) in enumerate(datasheet.BIAS_ROWS))
+        (path / "power.log").write_text(edit(text) if edit and index == 0 else text)
+    return folder
+
+
+def test_bias_at_every_corner(tmp_path):
+    values = datasheet.fields(small_run(tmp_path / "run"), "run of the case",
+                              corners_folder=corners_run(tmp_path / "corners"))
+    stage2 = rows(values["bias"], "Quantity")["Stage 2 current"][0]
+    assert [stage2[corner] for corner in CORNERS] == ["2.5", "12.5", "22.5", "32.5", "42.5"]
+
+
+def test_bias_of_another_circuit_fails(tmp_path):
+    corners = corners_run(tmp_path / "corners", lambda text: text.replace("pdc_mw = 11.5", "pdc_mw = 11.6"))
+    with pytest.raises(Refusal, match="circuits differ"):
+        datasheet.fields(small_run(tmp_path / "run"), "run of the case", corners_folder=corners)
+
+
 def test_missing_report_fails(tmp_path):
     small_run(tmp_path)
     (tmp_path / "report.json").unlink()
