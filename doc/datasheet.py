@@ -71,13 +71,13 @@ MODEL_PARAMETERS = [
 
 # figure of the model bench, title, netlist, unit
 MODEL_AGREEMENT = [
-    ("s21_140_db",     "S21 at 140 GHz",            "model",                  "dB"),
-    ("amp_s21_140_db", "S21 at 140 GHz",            "extracted",              "dB"),
+    ("s21_140_db",     "S21 at 140 GHz",            "model",                   "dB"),
+    ("amp_s21_140_db", "S21 at 140 GHz",            "extracted",               "dB"),
     ("s21_err_db",     "S21 difference",            "model against extracted", "dB"),
-    ("nf_140_db",      "NF at 140 GHz",             "model",                  "dB"),
-    ("amp_nf_140_db",  "NF at 140 GHz",             "extracted",              "dB"),
+    ("nf_140_db",      "NF at 140 GHz",             "model",                   "dB"),
+    ("amp_nf_140_db",  "NF at 140 GHz",             "extracted",               "dB"),
     ("nf_err_db",      "NF difference",             "model against extracted", "dB"),
-    ("oip3_dbm",       "Two-tone OIP3 at 140 GHz",  "model",                  "dBm"),
+    ("oip3_dbm",       "Two-tone OIP3 at 140 GHz",  "model",                   "dBm"),
 ]
 
 # Rows in dB whose schematic and extracted figures differ by more than
