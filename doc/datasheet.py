@@ -409,6 +409,15 @@ def patch_summary(path):
     return text[:1].upper() + text[1:]
 
 
+def catcher(fault):
+    if "fails" in fault:
+        return fault["fails"]
+    if "command" in fault:
+        said = f", which must print '{fault['says']}'" if "says" in fault else ""
+        return f"`{fault['command']}`{said}"
+    raise Refusal(f"fault {fault['name']} names no check and no command")
+
+
 def fault_table(reports):
     """Faults of every configuration, with the result of its run if given."""
     lines = []
@@ -428,7 +437,7 @@ def fault_table(reports):
             else:
                 result = f"signoff/{path.name} was not run for this datasheet"
             lines.append([fault["name"], f"signoff/{path.name}", patch_summary(fault["patch"]),
-                          fault["fails"], result])
+                          catcher(fault), result])
     return table(["Fault", "Configuration", "Planted", "Caught by", "Result"], lines)
 
 

@@ -268,6 +268,16 @@ def test_bias_of_another_circuit_fails(tmp_path):
         datasheet.fields(small_run(tmp_path / "run"), "run of the case", corners_folder=corners)
 
 
+def test_fault_caught_by_a_command():
+    fault = {"name": "model_s21", "command": "signoff sim signoff/snola.toml model --corner tt",
+             "says": "row model_s21, missed"}
+    assert datasheet.catcher(fault) == ("`signoff sim signoff/snola.toml model --corner tt`, "
+                                        "which must print 'row model_s21, missed'")
+    assert datasheet.catcher({"name": "startup_wrong_node", "fails": "spec:startup"}) == "spec:startup"
+    with pytest.raises(Refusal, match="names no check"):
+        datasheet.catcher({"name": "loose"})
+
+
 def test_missing_report_fails(tmp_path):
     small_run(tmp_path)
     (tmp_path / "report.json").unlink()

@@ -190,7 +190,7 @@ DRC with the kit's KLayout deck, LVS and the extraction of the core are made by 
 
 ## 9 Planted faults
 
-Each fault below is a patch applied to a copy of the tree, and the check named in the table must fail on it. The results of signoff/snola.toml come from {{run_name}}.
+Each fault below is a patch applied to a copy of the tree, and the check or command named in the table must show it. The results of signoff/snola.toml come from {{run_name}}.
 
 {{faults}}
 
