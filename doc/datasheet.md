@@ -95,7 +95,7 @@ It is judged at the five corners below, with the kit's HBT, rppd and MIM corner 
 
 ## 4 Electrical characteristics at tt
 
-Every row of the sign-off at the typical corner is given below, from spec/values.csv of signoff run of 8585f4c. The status is the one that signoff gave the row over all its corners, or pending where the row stands in signoff/pending.
+Every row of the sign-off at the typical corner is given below, from spec/values.csv of signoff run of 8585f4c. The status is the one that signoff gave the row over all its corners, or pending where the row stands in signoff/pending. A stretch row is printed and gates nothing.
 
 | Row | Limit | tt | Unit | Netlist | Status |
 | --- | --- | --- | --- | --- | --- |
