@@ -60,7 +60,7 @@ Both call `make setup`, which builds the Python environment in .venv from requir
 
 The project is signed off by `signoff`, a tool installed on the machine and not kept in this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending, and the project stays SIGNOFF OPEN while signoff/pending holds rows. CI (.ci/run) installs the system packages it uses, runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL or ERROR.
 
-The other targets are listed below. Everything they write under build/ is built and never committed.
+The other targets are listed below. What they write under build/ is never committed, while the pictures and records under doc/ are.
 
 | Target | Result |
 |---|---|
