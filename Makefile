@@ -21,7 +21,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: setup sim corners crossed schematic test gds check plots plot-gain views lock clean
+.PHONY: setup sim corners crossed schematic datasheet test gds check plots plot-gain views lock clean
 
 # ----------------------------------------------------------------------
 # Environment
@@ -52,7 +52,7 @@ corners: setup
 	  mkdir -p build/corners/$$corner; \
 	  cp build/signoff/snola.sim.power/spec/power/$$corner/run.log build/corners/$$corner/power.log; \
 	done
-	$(VENV)/bin/python doc/results_table.py bias build/corners
+	PYTHONPATH=. $(VENV)/bin/python doc/datasheet.py bias build/corners
 
 # ----------------------------------------------------------------------
 # The same rows on the schematic core, for the datasheet
@@ -61,8 +61,21 @@ corners: setup
 # its extraction, and no wire load. Missed rows do not stop the run.
 schematic: setup
 	-signoff sim signoff/snola.toml sp noise func p1db --schematic --out build/schematic
-	$(VENV)/bin/python doc/results_table.py compare build/signoff/snola/spec/values.csv \
+	PYTHONPATH=. $(VENV)/bin/python doc/datasheet.py compare build/signoff/snola/spec/values.csv \
 	  build/schematic/spec/values.csv
+
+# ----------------------------------------------------------------------
+# Datasheet and README table from a sign-off run
+# ----------------------------------------------------------------------
+# RUN is the folder of signoff run signoff/snola.toml and RUN_NAME names
+# it in the text. CORE adds the run of signoff/snola_core.toml, and
+# SCHEMATIC and CORNERS the make schematic and make corners runs.
+datasheet: setup
+	@test -n "$(RUN)" -a -n "$(RUN_NAME)" || \
+	  { echo "usage: make datasheet RUN=folder RUN_NAME=name [CORE=folder] [SCHEMATIC=folder] [CORNERS=folder]" >&2; exit 2; }
+	PYTHONPATH=. $(VENV)/bin/python doc/datasheet.py sheet "$(RUN)" "$(RUN_NAME)" \
+	  $(if $(CORE),--core "$(CORE)") $(if $(SCHEMATIC),--schematic "$(SCHEMATIC)") \
+	  $(if $(CORNERS),--corners "$(CORNERS)")
 
 # ----------------------------------------------------------------------
 # Short benches at the crossed corners, outside CI
