@@ -543,3 +543,18 @@ cap_cmim for it at all, so the fault removed Cm rather than mistuning
 it. The fault now draws Cm at ten times its area, 8.41 um square, which
 passes LVS in a copy and takes the model's S21 at 140 GHz at tt from
 15.77 to 14.02 dB.
+
+1.49 Model compressing early
+----------------------------
+
+The first model bench fitted each stage's tanh to the gain at output
+powers of -4 and +2 dBm, as the small-signal gain would give them. A tanh
+through those two points reached 1 dB of compression earlier than the
+transistors. The single-tone record on the model (doc/records.md) put the
+model's input 1 dB point 0.87 dB under the extracted p1db testbench at tt
+and 1.13 dB under at slow_cold, against 1 dB allowed. The two runs now
+sit at -10 and 0 dBm, so the lower one is nearly linear and the upper one
+lies at the 1 dB point. The model's input 1 dB point is then within
+0.73 dB of the extracted amplifier at every corner (a run of the records
+on the refitted models of every corner, with the extracted figures of
+the run of 8585f4c).

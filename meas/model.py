@@ -50,11 +50,13 @@ FIT_BAND_HZ = (125e9, 155e9)
 FIT_POINTS_MIN = 5
 
 # Drive of the amplifier's two transient runs and of the model's
-# two-tone run, as output powers that the small-signal gain would give:
-# 4 dB under and 2 dB over the 0 to 3 dBm output compression points of
-# the corners, and 10 dBm a tone, about 20 dB under the output IP3.
-DRIVE_A_DBM = -4.0
-DRIVE_STEP_DB = 6.0
+# two-tone run, as output powers that the small-signal gain would give.
+# The first run is 10 dB under the -2 to 3 dBm output compression points
+# of the corners and the second lies at them, so each tanh is fitted to
+# the compression near its 1 dB point. The two tones are -10 dBm each,
+# about 20 dB under the output IP3.
+DRIVE_A_DBM = -10.0
+DRIVE_STEP_DB = 10.0
 TWO_TONE_DBM = -10.0
 TONES_HZ = (140e9, 141e9)
 
