@@ -37,6 +37,7 @@ from scipy.optimize import brentq, nnls
 from meas import CARRIER_HZ, DIFFERENTIAL_OHM, Refusal
 from meas.band import magnitude_db, value_at
 from meas.fundamental import fit_carrier
+from meas.guard import check_stages
 from meas.noise import BOLTZMANN, REFERENCE_KELVIN, output_density, voltage_gain_squared
 from meas.rawfile import read_vectors
 from meas.sp import read_mixed_mode
@@ -349,8 +350,10 @@ def fit(folder, celsius):
     sp_log = check_run(folder, "amp_sp")
     check_run(folder, "amp_noise")
     tran_log = check_run(folder, "amp_tran")
-    stage1_a = logged_value(sp_log, "istage1_ma", "amp_sp.log") * 1e-3
-    stage2_a = logged_value(sp_log, "istage2_ma", "amp_sp.log") * 1e-3
+    stage1_ma = logged_value(sp_log, "istage1_ma", "amp_sp.log")
+    stage2_ma = logged_value(sp_log, "istage2_ma", "amp_sp.log")
+    check_stages(stage1_ma, stage2_ma)
+    stage1_a, stage2_a = stage1_ma * 1e-3, stage2_ma * 1e-3
 
     frequency, mixed = read_mixed_mode(folder / "amp_sp.raw")
     r2 = output_resistance(frequency, mixed[:, 1, 1])
@@ -380,7 +383,8 @@ def fit(folder, celsius):
     isat2 = compression_current(stage2["gm2"], o1_a, o1_b, ratio2)
 
     parameters = {**stage1, "isat1": isat1, "in1": in1, **stage2, "isat2": isat2, "in2": in2}
-    measured = {"pin_a_dbm": pin_a, "pin_b_dbm": pin_b,
+    measured = {"istage1_ma": stage1_ma, "istage2_ma": stage2_ma,
+                "pin_a_dbm": pin_a, "pin_b_dbm": pin_b,
                 "compression1_db": 20 * math.log10(ratio1),
                 "compression2_db": 20 * math.log10(ratio2)}
     return parameters, measured

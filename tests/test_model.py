@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -252,6 +253,8 @@ def test_fit_returns_the_known_amplifier(fitted):
     assert fit["c2_ff"] == pytest.approx(1e15 * KNOWN["c2"], rel=0.01)
     assert fit["isat1_ma"] == pytest.approx(1e3 * KNOWN["isat1"], rel=0.03)
     assert fit["isat2_ma"] == pytest.approx(1e3 * KNOWN["isat2"], rel=0.03)
+    assert fit["istage1_ma"] == pytest.approx(5.0, rel=1e-3)
+    assert fit["istage2_ma"] == pytest.approx(6.0, rel=1e-3)
     # the tank resistors are the only noise, 4kT/R at 27 C
     for stage, key in ((1, "r1"), (2, "r2")):
         expected = 1e12 * math.sqrt(4 * BOLTZMANN * 300.15 / KNOWN[key])
@@ -274,7 +277,7 @@ def test_compiled_model_matches_the_known_amplifier(fitted, ngspice, tmp_path):
     assert 15 < report["amp_s21_140_db"] < 25
 
 
-@pytest.mark.parametrize("damage", ["missing", "truncated", "error", "no_current"])
+@pytest.mark.parametrize("damage", ["missing", "truncated", "error", "no_current", "collapsed"])
 def test_a_damaged_run_fails_the_fit(fitted, tmp_path, damage):
     source, _ = fitted
     folder = tmp_path / damage
@@ -290,8 +293,12 @@ def test_a_damaged_run_fails_the_fit(fitted, tmp_path, damage):
         with open(folder / "amp_noise.log", "a") as log:
             log.write("Error: no such vector vo1\n")
         reason = "amp_noise.log"
-    else:
+    elif damage == "no_current":
         log = folder / "amp_sp.log"
         log.write_text(log.read_text().replace("istage1_ma", "istage_ma"))
         reason = "istage1_ma"
+    else:
+        log = folder / "amp_sp.log"
+        log.write_text(re.sub(r"istage2_ma = \S+", "istage2_ma = 0.4", log.read_text()))
+        reason = "the bias has collapsed"
     assert_refused(model_step("fit", folder), reason)
