@@ -126,6 +126,8 @@ The plan budgets 5 mA for stage 1, 6 mA for stage 2 and 0.8 mA for the bias bloc
 
 model/snola_lna.va is a Verilog-A model compiled by OpenVAF. Each of its two stages is a transconductance that compresses as a tanh into a parallel R, L and C node and adds a white noise current at that node. The input is a matched 100 Ω differential port. The model bench (bench/model.sh) runs the whole amplifier with its extracted core at each corner, meas/model.py fits the parameters to those runs, and the fitted model is then run through .sp, .noise and a two-tone transient at 140 and 141 GHz. The fitted cards are written to lna.spice in the run folder of each corner.
 
+The ports see only the product of a stage's transconductance and its node resistance, so one of the two is set from another measured figure. gm1 is the DC transconductance of the stage-1 pair, I1 / (4 VT) at the corner's temperature, and R2 is the parallel resistance of the output at 140 GHz, from S22. Each node is fitted from 125 to 155 GHz to its own measured transfer, from the incident wave to the stage-1 tank o1 and from o1 to the output, so the model's first node carries the voltage of o1. Each compression current is fitted to the gain of its stage at two input powers, which would give -10 and 0 dBm at the output without compression, and the two noise currents are fitted to the noise factor over the band. A stage whose gain falls by less than 0.01 dB between the two powers is given the compression current that falls by exactly 0.01 dB. The model is valid in the band only, as doc/records.md shows.
+
 The fitted parameters of {{run_name}} are given below.
 
 {{model_parameters}}
