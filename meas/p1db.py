@@ -17,12 +17,12 @@ DRIFT_LIMIT = 0.01
 STAGES = ("istage1", "istage2")
 
 
-def list_runs(folder, log):
+def list_runs(folder, log, prefix="p1db"):
     """Input power and raw file of every run, in run order."""
     powers = indexed_values(log, "pin_dbm")
     files = {}
-    for path in folder.glob("p1db_*.raw"):
-        match = re.fullmatch(r"p1db_(\d+)\.raw", path.name)
+    for path in folder.glob(f"{prefix}_*.raw"):
+        match = re.fullmatch(rf"{re.escape(prefix)}_(\d+)\.raw", path.name)
         if match:
             files[int(match.group(1))] = path
 

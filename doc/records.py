@@ -1,0 +1,229 @@
+# ======================================================================
+# records.py   Model records against the extracted amplifier
+# ======================================================================
+
+import sys
+from pathlib import Path
+
+from doc.results_table import CORNERS, read_values
+from meas import Refusal
+from meas.sp import GAIN_BAND_HZ
+from meas.records import (IP1DB_TOLERANCE_DB, IP3_TOLERANCE_DB, LINEAR_DBC, SLOPE_EXPECTED,
+                          SLOPE_TOLERANCE, compression_record, spectrum_record, two_tone_record)
+
+
+def spec_value(values, row, corner):
+    if (row, corner) not in values:
+        raise Refusal(f"spec/values.csv has no row {row} at {corner}")
+    return values[(row, corner)]
+
+
+def verdict(record):
+    return "pass" if record["passed"] else "MISS"
+
+
+def gigahertz(hertz):
+    return f"{hertz / 1e9:g}"
+
+
+# ----------------------------------------------------------------------
+# Records of one corner
+# ----------------------------------------------------------------------
+def corner_records(run, records, corner, values):
+    """Every record of a corner, or the refusal in its place."""
+    folder = Path(records) / corner
+    makers = {
+        "two_tone": lambda: two_tone_record(folder / "two_tone",
+                                            spec_value(values, "model_oip3", corner)),
+        "compression": lambda: compression_record(folder / "compression",
+                                                  spec_value(values, "ip1db", corner)),
+        "spectrum": lambda: spectrum_record(folder / "spectrum",
+                                            Path(run) / "spec" / "sp" / corner / "sp.raw"),
+    }
+    results = {}
+    for name, make in makers.items():
+        try:
+            results[name] = make()
+        except Refusal as error:
+            results[name] = {"refused": str(error)}
+    return results
+
+
+# ----------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------
+def table(heads, rows):
+    lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def refused_row(corner, record, width):
+    return [corner] + ["no result"] * (width - 2) + ["FAILED"] if "refused" in record else None
+
+
+def two_tone_table(results):
+    heads = ["Corner", "Runs fitted", "IM3 slope (dB/dB)", "OIP3, sweep (dBm)",
+             "OIP3, model bench (dBm)", "Difference (dB)", "Record"]
+    rows = []
+    for corner in CORNERS:
+        record = results[corner]["two_tone"]
+        rows.append(refused_row(corner, record, len(heads)) or
+                    [corner, f"{record['points']}", f"{record['slope']:.3f}",
+                     f"{record['oip3_dbm']:.2f}", f"{record['bench_oip3_dbm']:.2f}",
+                     f"{record['difference_db']:+.2f}", verdict(record)])
+    return table(heads, rows)
+
+
+def compression_table(results):
+    heads = ["Corner", "Sweep (dBm)", "Small-signal gain (dB)", "Model IP1dB (dBm)",
+             "Extracted IP1dB (dBm)", "Difference (dB)", "Record"]
+    rows = []
+    for corner in CORNERS:
+        record = results[corner]["compression"]
+        if "refused" in record:
+            rows.append(refused_row(corner, record, len(heads)))
+            continue
+        inputs = [point[0] for point in record["points"]]
+        rows.append([corner, f"{min(inputs):g} to {max(inputs):g}", f"{record['gain_db']:.2f}",
+                     f"{record['ip1db_dbm']:.2f}", f"{record['extracted_ip1db_dbm']:.2f}",
+                     f"{record['difference_db']:+.2f}", verdict(record)])
+    return table(heads, rows)
+
+
+def spectrum_table(results):
+    heads = ["Corner", "In band (dB)", "at (GHz)", "Below the band (dB)", "at (GHz)",
+             "Above the band (dB)", "at (GHz)"]
+    rows = []
+    for corner in CORNERS:
+        record = results[corner]["spectrum"]
+        if "refused" in record:
+            rows.append([corner] + ["no result"] * (len(heads) - 1))
+            continue
+        rows.append([corner, f"{record['band_db']:+.2f}", gigahertz(record["band_hz"]),
+                     f"{record['below_db']:+.1f}", gigahertz(record["below_hz"]),
+                     f"{record['above_db']:+.1f}", gigahertz(record["above_hz"])])
+    return table(heads, rows)
+
+
+def out_of_band(results):
+    found = [results[corner]["spectrum"] for corner in CORNERS
+             if "refused" not in results[corner]["spectrum"]]
+    if not found:
+        return "No corner gave a wide sweep to compare."
+    below = max(found, key=lambda record: abs(record["below_db"]))
+    above = max(found, key=lambda record: abs(record["above_db"]))
+    low, high = GAIN_BAND_HZ
+    return (f"Away from the band the two part, as expected of a model with two resonant "
+            f"nodes. Below {gigahertz(low)} GHz the model's S21 differs from the extracted "
+            f"amplifier's by up to {abs(below['below_db']):.0f} dB (at "
+            f"{gigahertz(below['below_hz'])} GHz), and above {gigahertz(high)} GHz by up to "
+            f"{abs(above['above_db']):.0f} dB (at {gigahertz(above['above_hz'])} GHz). "
+            f"The model is therefore valid in the band alone.")
+
+
+def failures(results):
+    lines = []
+    for corner in CORNERS:
+        for name, record in results[corner].items():
+            if "refused" in record:
+                lines.append(f"- {corner}, {name}: {record['refused']}")
+    return lines
+
+
+# ----------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------
+def document(run, records, results):
+    missed = sum(1 for corner in CORNERS for record in results[corner].values()
+                 if record.get("passed") is False)
+    failed = failures(results)
+    lines = [
+        "# SNOLA model records",
+        "",
+        f"This file is generated by doc/records.py from the sign-off run in {run}, with the "
+        f"record runs in {records} (`make records RUN={run}`). Every figure is taken from the "
+        "fitted Verilog-A model of its corner, model/snola_lna.va with the parameter card "
+        "that the run's model bench wrote, and is compared with the extracted amplifier of "
+        "the same run. A record that misses its rule is marked MISS and stays in the table.",
+        "",
+        "## 1 Records",
+        "",
+        "The decks in bench/records/ drive the model from a 100 ohm differential source "
+        "(two 50 ohm resistors) into 50 ohm from each output to ground, with every tone "
+        "ramped in over 100 ps. Each sweep is placed from the model's gain at 140 GHz. "
+        "An output compression point of 1 dBm is assumed, and the sweep runs from 40 dB "
+        "under to 6 dB over the input power that this gives, so it spans about 40 dB "
+        "under to about 5 dB over the model's input compression at every corner.",
+        "",
+        f"Of {3 * len(CORNERS)} records, {missed} missed and {len(failed)} could not be "
+        "read.",
+        "",
+        "## 2 Two-tone linearity",
+        "",
+        "Tones at 140 and 141 GHz of equal available power are stepped by 2 dB over 24 "
+        "runs. The IM3 slope is the least-squares slope of the stronger third-order "
+        "product over the runs, counted from the lowest, whose products stay "
+        f"{LINEAR_DBC:g} dB under the weaker tone. The output IP3 is extrapolated from "
+        "the same runs at slopes 1 and 3. A record passes when the slope is "
+        f"{SLOPE_EXPECTED:g} within {SLOPE_TOLERANCE:g} and the IP3 is within "
+        f"{IP3_TOLERANCE_DB:g} dB of the model bench's one-point figure (row model_oip3).",
+        "",
+        "The two-tone records are given in the following table.",
+        "",
+        *two_tone_table(results),
+        "",
+        "## 3 Compression",
+        "",
+        "One tone at 140 GHz is stepped by 1 dB over 47 runs. The gain is the available "
+        "power gain, and the input 1 dB compression point is read against the gain of the "
+        "lowest run. The extracted figure is row ip1db of the run, from the p1db "
+        f"testbench. A record passes when the two agree within {IP1DB_TOLERANCE_DB:g} dB.",
+        "",
+        "The compression records are given in the following table.",
+        "",
+        *compression_table(results),
+        "",
+        "The curves at tt and fast_cold are drawn in plots/gain_pin.png (`make plot-gain`).",
+        "",
+        "## 4 Wide S21",
+        "",
+        "The model's differential S21 from 1 to 300 GHz is set against that of the "
+        "extracted amplifier in the run's sp testbench, on the same 1 GHz grid. There is "
+        "no pass rule. The table gives the model's S21 less the extracted S21 where the "
+        "magnitude of that difference is greatest.",
+        "",
+        "The differences are given in the following table.",
+        "",
+        *spectrum_table(results),
+        "",
+        out_of_band(results),
+    ]
+    if failed:
+        lines += ["", "## 5 Runs that could not be read", "",
+                  "The following records have no result, because their runs were refused.",
+                  "", *failed]
+    return "\n".join(lines) + "\n", not failed
+
+
+def main(argv):
+    if len(argv) != 4:
+        print("usage: python doc/records.py RUN RECORDS OUTPUT", file=sys.stderr)
+        return 2
+    run, records, output = argv[1:]
+    values_path = Path(run) / "spec" / "values.csv"
+    if not values_path.is_file():
+        print(f"records: {values_path} is missing", file=sys.stderr)
+        return 1
+    values = read_values(values_path)
+    results = {corner: corner_records(run, records, corner, values) for corner in CORNERS}
+    text, complete = document(run, records, results)
+    Path(output).write_text(text)
+    for line in failures(results):
+        print(f"records: {line[2:]}", file=sys.stderr)
+    print(f"records: wrote {output}")
+    return 0 if complete else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
