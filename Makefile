@@ -11,8 +11,10 @@ CORNERS_ALL := tt slow_hot slow_cold fast_cold fast_hot
 CROSSED     := slow_cold_high fast_hot_low hbt_slow_passive_fast hbt_fast_passive_slow
 CROSSED_BENCHES := sp noise power startup loops
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN     ?= build/signoff/snola
+RECORDS := build/records
 
-.PHONY: setup sim corners crossed schematic test gds check plots lock clean
+.PHONY: setup sim corners crossed schematic test gds check plots records plot-gain lock clean
 
 # ----------------------------------------------------------------------
 # Environment
@@ -97,6 +99,24 @@ plots: setup gds
 	-signoff sim signoff/snola.toml noise --corner tt
 	PYTHONPATH=. $(VENV)/bin/python doc/plot_curves.py build/signoff/snola.sim.sp/spec/sp/tt \
 	  build/signoff/snola.sim.noise/spec/noise/tt tt doc/curves_tt.png
+
+# ----------------------------------------------------------------------
+# Long records on the fitted model
+# ----------------------------------------------------------------------
+# RUN is a whole sign-off run, whose model bench gives the model of each
+# corner. Every corner runs even after a failed one. A missed record
+# still exits 0, and a run that cannot be made or read exits 1.
+records: setup
+	@status=0; for corner in $(CORNERS_ALL); do \
+	  bash bench/records.sh $(RUN) $$corner $(RECORDS) || status=1; \
+	done; \
+	PYTHONPATH=. $(VENV)/bin/python doc/records.py $(RUN) $(RECORDS) doc/records.md || status=1; \
+	exit $$status
+
+plot-gain: setup
+	bash bench/records.sh $(RUN) tt $(RECORDS) compression
+	bash bench/records.sh $(RUN) fast_cold $(RECORDS) compression
+	PYTHONPATH=. $(VENV)/bin/python doc/plot_gain.py $(RUN) $(RECORDS) doc/plots/gain_pin.png
 
 # ----------------------------------------------------------------------
 # Developer only: copy the frozen limits beside the project
