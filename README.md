@@ -36,6 +36,7 @@ Each block is one hand-written SPICE subcircuit, listed in the table below.
 | signoff/snola.toml | Sign-off configuration, with the frozen limits in snola.limits.toml |
 | signoff/snola_core.toml | DRC, LVS and extraction of the drawn core, with one row on it |
 | signoff/crossed/snola_crossed.toml | Crossed corners for `make crossed`, outside CI |
+| bench/records/*.sp, bench/records.sh | Long records on the fitted model, outside CI (doc/records.md) |
 
 ## 3 Results
 
@@ -89,7 +90,7 @@ make sim     # every testbench at the typical corner, with its figures
 make check   # the tests of the reduction code, then signoff run on every configuration
 ```
 
-`make setup` builds the Python environment from requirements.txt, and both commands call it. `make gds` draws the core into build/gds/snola_core.gds (never committed), and `make check` calls it. `make corners` runs the power testbench at every corner for the datasheet's bias table, `make crossed` runs the short testbenches at four crossed corners (slow and cold at the high supply, fast and hot at the low supply, and the HBT corners against the opposite passive corners), `make schematic` runs the RF testbenches on the core's schematic for the comparison above (after `make check`), and `make plots` draws the curves at tt and the picture of the core. `make lock` copies the frozen limits from the project's shared folder and is for developers only.
+`make setup` builds the Python environment from requirements.txt, and both commands call it. `make gds` draws the core into build/gds/snola_core.gds (never committed), and `make check` calls it. `make corners` runs the power testbench at every corner for the datasheet's bias table, `make crossed` runs the short testbenches at four crossed corners (slow and cold at the high supply, fast and hot at the low supply, and the HBT corners against the opposite passive corners), `make schematic` runs the RF testbenches on the core's schematic for the comparison above (after `make check`), and `make plots` draws the curves at tt and the picture of the core. `make records` runs the long records on the fitted model of each corner of a whole sign-off run (RUN, build/signoff/snola by default) and writes doc/records.md, and `make plot-gain` draws doc/plots/gain_pin.png from the same run. `make lock` copies the frozen limits from the project's shared folder and is for developers only.
 
 ## 5 Tools
 
