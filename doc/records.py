@@ -147,7 +147,7 @@ def document(run, records, results):
         "that the run's model bench wrote, and is compared with the extracted amplifier of "
         "the same run. A record that misses its rule is marked MISS and stays in the table.",
         "",
-        "## 1 Records",
+        "## 1 Set-up",
         "",
         "The decks in bench/records/ drive the model from a 100 ohm differential source "
         "(two 50 ohm resistors) into 50 ohm from each output to ground, with every tone "
@@ -156,8 +156,8 @@ def document(run, records, results):
         "under to 6 dB over the input power that this gives, so it spans about 40 dB "
         "under to about 5 dB over the model's input compression at every corner.",
         "",
-        f"Of {3 * len(CORNERS)} records, {missed} missed and {len(failed)} could not be "
-        "read.",
+        f"Of the {2 * len(CORNERS)} judged records (sections 2 and 3), {missed} missed. "
+        f"{len(failed) or 'No'} record run{'' if len(failed) == 1 else 's'} could not be read.",
         "",
         "## 2 Two-tone linearity",
         "",
