@@ -7,9 +7,10 @@ from pathlib import Path
 
 from doc.results_table import CORNERS, read_values
 from meas import Refusal
+from meas.records import (AGREEMENT_DB, IP1DB_TOLERANCE_DB, IP3_TOLERANCE_DB, LINEAR_DBC,
+                          SLOPE_EXPECTED, SLOPE_TOLERANCE, compression_record, spectrum_record,
+                          two_tone_record)
 from meas.sp import GAIN_BAND_HZ
-from meas.records import (IP1DB_TOLERANCE_DB, IP3_TOLERANCE_DB, LINEAR_DBC, SLOPE_EXPECTED,
-                          SLOPE_TOLERANCE, compression_record, spectrum_record, two_tone_record)
 
 
 def spec_value(values, row, corner):
@@ -111,13 +112,21 @@ def out_of_band(results):
              if "refused" not in results[corner]["spectrum"]]
     if not found:
         return "No corner gave a wide sweep to compare."
+    low, high = GAIN_BAND_HZ
     below = max(found, key=lambda record: abs(record["below_db"]))
     above = max(found, key=lambda record: abs(record["above_db"]))
-    low, high = GAIN_BAND_HZ
+    start = max(record["agree_low_hz"] for record in found)
+    stop = min(record["agree_high_hz"] for record in found)
+
+    def side(value):
+        return "above" if value > 0 else "below"
+
     return (f"Away from the band the two part, as expected of a model with two resonant "
-            f"nodes. Below {gigahertz(low)} GHz the model's S21 differs from the extracted "
-            f"amplifier's by up to {abs(below['below_db']):.0f} dB (at "
-            f"{gigahertz(below['below_hz'])} GHz), and above {gigahertz(high)} GHz by up to "
+            f"nodes. At every corner the two stay within {AGREEMENT_DB:g} dB of each other "
+            f"from {gigahertz(start)} to {gigahertz(stop)} GHz. Below {gigahertz(low)} GHz "
+            f"the model's S21 lies {side(below['below_db'])} the extracted amplifier's by up "
+            f"to {abs(below['below_db']):.0f} dB (at {gigahertz(below['below_hz'])} GHz), and "
+            f"above {gigahertz(high)} GHz it lies {side(above['above_db'])} by up to "
             f"{abs(above['above_db']):.0f} dB (at {gigahertz(above['above_hz'])} GHz). "
             f"The model is therefore valid in the band alone.")
 

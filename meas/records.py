@@ -6,7 +6,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from meas import Refusal
+from meas import CARRIER_HZ, Refusal
 from meas.band import EDGE_SLACK, check_span, magnitude_db
 from meas.fundamental import available_watt, decibel, fit_carrier, output_watt
 from meas.model import check_run, output_ip3_dbm, tone_powers_dbm
@@ -27,6 +27,9 @@ LINEAR_POINTS_MIN = 4
 
 # The gain of the lowest run is the small-signal reference
 REFERENCE_MARGIN_DB = 20.0
+
+# Span of the wide S21 over which the model is said to follow
+AGREEMENT_DB = 3.0
 
 
 # ----------------------------------------------------------------------
@@ -145,6 +148,21 @@ def largest_difference(frequency, difference, low, high):
     return float(difference[index]), float(frequency[index])
 
 
+def agreement_span(frequency, difference, limit=AGREEMENT_DB):
+    """Frequencies either side of the carrier out to which the difference
+    stays within limit."""
+    carrier = int(np.argmin(np.abs(frequency - CARRIER_HZ)))
+    if abs(difference[carrier]) > limit:
+        raise Refusal(f"the difference at {frequency[carrier] / 1e9:g} GHz is "
+                      f"{difference[carrier]:.3g} dB, over {limit:g} dB")
+    outside = np.abs(difference) > limit
+    below = np.nonzero(outside[:carrier])[0]
+    above = np.nonzero(outside[carrier:])[0]
+    low = frequency[below[-1] + 1] if len(below) else frequency[0]
+    high = frequency[carrier + above[0] - 1] if len(above) else frequency[-1]
+    return float(low), float(high)
+
+
 def s21_difference(model_path, extracted_path):
     """Frequency and model less extracted differential S21 (dB)."""
     frequency, model = read_mixed_mode(model_path)
@@ -162,6 +180,8 @@ def spectrum_record(folder, extracted_path):
     band, band_hz = largest_difference(frequency, difference, low, high)
     below, below_hz = largest_difference(frequency, difference, frequency[0], low)
     above, above_hz = largest_difference(frequency, difference, high, frequency[-1])
+    agree_low, agree_high = agreement_span(frequency, difference)
     return {"band_db": band, "band_hz": band_hz, "below_db": below, "below_hz": below_hz,
+            "agree_low_hz": agree_low, "agree_high_hz": agree_high,
             "above_db": above, "above_hz": above_hz,
             "start_hz": float(frequency[0]), "stop_hz": float(frequency[-1])}

@@ -9,7 +9,7 @@ import pytest
 
 from meas import Refusal
 from meas.model import emf_peak
-from meas.records import (compression_record, im3_fit, largest_difference, one_db_input,
+from meas.records import (agreement_span, compression_record, im3_fit, largest_difference, one_db_input,
                           spectrum_record, two_tone_record)
 
 A1, A3 = 4.0, 2.0
@@ -206,3 +206,16 @@ def test_different_sweeps_are_refused(simulate, pad_run, tmp_path):
     (folder / "spectrum.log").write_text((other / "run.log").read_text())
     with pytest.raises(Refusal, match="different sweeps"):
         spectrum_record(folder, pad_run / "sp.raw")
+
+
+def test_the_agreement_span_stops_at_the_first_miss_either_side():
+    frequency = np.arange(100e9, 181e9, 10e9)
+    difference = np.array([0.0, 5.0, 1.0, 2.0, 0.0, -2.5, -3.5, 0.0, 9.0])
+    assert agreement_span(frequency, difference) == (120e9, 150e9)
+    assert agreement_span(frequency, -difference[::-1] * 0.1) == (100e9, 180e9)
+
+
+def test_a_model_that_misses_at_the_carrier_has_no_span():
+    frequency = np.arange(100e9, 181e9, 10e9)
+    with pytest.raises(Refusal, match="140 GHz"):
+        agreement_span(frequency, np.full(len(frequency), 4.0))
