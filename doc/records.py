@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from doc.results_table import CORNERS, read_values
+from doc.results_table import CORNERS, read_log, read_values
 from meas import Refusal
 from meas.records import (AGREEMENT_DB, IP1DB_TOLERANCE_DB, IP3_TOLERANCE_DB, LINEAR_DBC,
                           SLOPE_EXPECTED, SLOPE_TOLERANCE, compression_record, spectrum_record,
@@ -17,6 +17,17 @@ def spec_value(values, row, corner):
     if (row, corner) not in values:
         raise Refusal(f"spec/values.csv has no row {row} at {corner}")
     return values[(row, corner)]
+
+
+def extracted_reference_db(run, corner):
+    """Small-signal gain of the p1db testbench, against which ip1db is read."""
+    path = Path(run) / "spec" / "p1db" / corner / "post.log"
+    if not path.is_file():
+        raise Refusal(f"{path}: missing")
+    figures = read_log(path)
+    if "gain_ss_db" not in figures:
+        raise Refusal(f"{path}: no line 'gain_ss_db = ...'")
+    return figures["gain_ss_db"]
 
 
 def verdict(record):
@@ -36,8 +47,9 @@ def corner_records(run, records, corner, values):
     makers = {
         "two_tone": lambda: two_tone_record(folder / "two_tone",
                                             spec_value(values, "model_oip3", corner)),
-        "compression": lambda: compression_record(folder / "compression",
-                                                  spec_value(values, "ip1db", corner)),
+        "compression": lambda: {**compression_record(folder / "compression",
+                                                     spec_value(values, "ip1db", corner)),
+                                "extracted_gain_db": extracted_reference_db(run, corner)},
         "spectrum": lambda: spectrum_record(folder / "spectrum",
                                             Path(run) / "spec" / "sp" / corner / "sp.raw"),
     }
@@ -77,8 +89,8 @@ def two_tone_table(results):
 
 
 def compression_table(results):
-    heads = ["Corner", "Sweep (dBm)", "Small-signal gain (dB)", "Model IP1dB (dBm)",
-             "Extracted IP1dB (dBm)", "Difference (dB)", "Record"]
+    heads = ["Corner", "Sweep (dBm)", "Model gain (dB)", "Extracted gain (dB)",
+             "Model IP1dB (dBm)", "Extracted IP1dB (dBm)", "Difference (dB)", "Record"]
     rows = []
     for corner in CORNERS:
         record = results[corner]["compression"]
@@ -87,7 +99,7 @@ def compression_table(results):
             continue
         inputs = [point[0] for point in record["points"]]
         rows.append([corner, f"{min(inputs):g} to {max(inputs):g}", f"{record['gain_db']:.2f}",
-                     f"{record['ip1db_dbm']:.2f}", f"{record['extracted_ip1db_dbm']:.2f}",
+                     f"{record['extracted_gain_db']:.2f}", f"{record['ip1db_dbm']:.2f}", f"{record['extracted_ip1db_dbm']:.2f}",
                      f"{record['difference_db']:+.2f}", verdict(record)])
     return table(heads, rows)
 
@@ -105,6 +117,21 @@ def spectrum_table(results):
                      f"{record['below_db']:+.1f}", gigahertz(record["below_hz"]),
                      f"{record['above_db']:+.1f}", gigahertz(record["above_hz"])])
     return table(heads, rows)
+
+
+def reference_note(results):
+    found = [results[corner]["compression"] for corner in CORNERS
+             if "refused" not in results[corner]["compression"]]
+    if not found:
+        return ""
+    offsets = [record["gain_db"] - record["extracted_gain_db"] for record in found]
+    if min(offsets) > 0:
+        where = f"lies {min(offsets):.2f} to {max(offsets):.2f} dB under the model's gain"
+    else:
+        where = f"differs from the model's gain by {min(offsets):+.2f} to {max(offsets):+.2f} dB"
+    return (f"The extracted gain is that of the p1db testbench's run at -40 dBm. It {where}, "
+            "which follows S21. Each 1 dB point is read against its own reference, so a lower "
+            "reference moves the extracted point to a higher input power.")
 
 
 def out_of_band(results):
@@ -192,6 +219,8 @@ def document(run, records, results):
         "The compression records are given in the following table.",
         "",
         *compression_table(results),
+        "",
+        reference_note(results),
         "",
         "The curves at tt and fast_cold are drawn in plots/gain_pin.png (`make plot-gain`).",
         "",
