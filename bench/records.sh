@@ -23,15 +23,18 @@ fail() {
   exit 1
 }
 
+# Old runs of the corner go first, so that none is read after a failure
+for deck in $decks; do
+  rm -rf "${out:?}/$corner/$deck"
+done
+
 for file in lna.spice snola_lna.osdi; do
   [ -f "$model/$file" ] || fail "$model/$file is missing"
 done
 
-# One folder a deck, emptied first so that no old raw file is read
 for deck in $decks; do
   [ -f "$root/bench/records/$deck.sp" ] || fail "no deck bench/records/$deck.sp"
   folder=$out/$corner/$deck
-  rm -rf "$folder"
   mkdir -p "$folder"
   cp "$model/lna.spice" "$model/snola_lna.osdi" "$root/bench/records/$deck.sp" "$folder"
   (cd "$folder" && ngspice -b "$deck.sp" > "$deck.log" 2>&1) \

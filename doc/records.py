@@ -41,6 +41,17 @@ def gigahertz(hertz):
 # ----------------------------------------------------------------------
 # Records of one corner
 # ----------------------------------------------------------------------
+def check_model(run, folder, corner):
+    """Refuse record runs made on another fit than the run's own."""
+    card = Path(run) / "spec" / "model" / corner / "lna.spice"
+    used = folder / "lna.spice"
+    for path in (card, used):
+        if not path.is_file():
+            raise Refusal(f"{path}: missing")
+    if card.read_text() != used.read_text():
+        raise Refusal(f"{used} is not the model card of {card}")
+
+
 def corner_records(run, records, corner, values):
     """Every record of a corner, or the refusal in its place."""
     folder = Path(records) / corner
@@ -56,6 +67,7 @@ def corner_records(run, records, corner, values):
     results = {}
     for name, make in makers.items():
         try:
+            check_model(run, folder / name, corner)
             results[name] = make()
         except Refusal as error:
             results[name] = {"refused": str(error)}
