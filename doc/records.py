@@ -69,7 +69,7 @@ def corner_records(run, records, corner, values):
         try:
             check_model(run, folder / name, corner)
             results[name] = make()
-        except Refusal as error:
+        except (Refusal, ValueError) as error:
             results[name] = {"refused": str(error)}
     return results
 

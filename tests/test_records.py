@@ -219,3 +219,42 @@ def test_a_model_that_misses_at_the_carrier_has_no_span():
     frequency = np.arange(100e9, 181e9, 10e9)
     with pytest.raises(Refusal, match="140 GHz"):
         agreement_span(frequency, np.full(len(frequency), 4.0))
+
+
+# ----------------------------------------------------------------------
+# Records document
+# ----------------------------------------------------------------------
+
+def records_main(*arguments):
+    from doc.records import main
+    return main(["records.py", *map(str, arguments)])
+
+
+def test_a_corner_without_runs_is_listed_and_fails(simulate, tmp_path):
+    run, records = tmp_path / "run", tmp_path / "records"
+    folder = simulate(records / "tt" / "compression", "records_tanh.sp")
+    (folder / "run.log").rename(folder / "compression.log")
+    card = ".model snola_fit snola_lna gm1=0.05\n"
+    (folder / "lna.spice").write_text(card)
+    (run / "spec" / "model" / "tt").mkdir(parents=True)
+    (run / "spec" / "model" / "tt" / "lna.spice").write_text(card)
+    (run / "spec" / "p1db" / "tt").mkdir(parents=True)
+    (run / "spec" / "p1db" / "tt" / "post.log").write_text("gain_ss_db = 19.9\n")
+    (run / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nip1db,tt,-22.5,dBm,schematic\n")
+
+    output = tmp_path / "records.md"
+    assert records_main(run, records, output) == 1
+    text = output.read_text()
+    assert "| tt | -50 to -18 | 20.00 | 19.90 |" in text
+    assert "| MISS |" in text
+    assert "- slow_hot, compression:" in text
+
+    (run / "spec" / "model" / "tt" / "lna.spice").write_text(card.replace("0.05", "0.06"))
+    assert records_main(run, records, output) == 1
+    assert "is not the model card" in output.read_text()
+
+
+def test_a_run_without_values_fails(tmp_path):
+    assert records_main(tmp_path, tmp_path, tmp_path / "records.md") == 1
+    assert not (tmp_path / "records.md").exists()
