@@ -131,6 +131,17 @@ def spectrum_table(results):
     return table(heads, rows)
 
 
+def sweep_note(results):
+    found = [results[corner]["compression"] for corner in CORNERS
+             if "refused" not in results[corner]["compression"]]
+    if not found:
+        return ""
+    under = [record["ip1db_dbm"] - min(record["points"])[0] for record in found]
+    over = [max(record["points"])[0] - record["ip1db_dbm"] for record in found]
+    return (f"On this run the sweeps start {min(under):.1f} to {max(under):.1f} dB under the "
+            f"model's input compression and end {min(over):.1f} to {max(over):.1f} dB over it.")
+
+
 def reference_note(results):
     found = [results[corner]["compression"] for corner in CORNERS
              if "refused" not in results[corner]["compression"]]
@@ -200,16 +211,15 @@ def document(run, records, results):
         "The decks in bench/records/ drive the model from a 100 ohm differential source "
         "(two 50 ohm resistors) into 50 ohm from each output to ground, with every tone "
         "ramped in over 100 ps. Each sweep is placed from the model's gain at 140 GHz. "
-        "An output compression point of 1 dBm is assumed, and the sweep runs from 40 dB "
-        "under to 6 dB over the input power that this gives, so it spans about 40 dB "
-        "under to about 5 dB over the model's input compression at every corner.",
+        "It runs from 40 dB under to 10 dB over the input power that an output compression "
+        f"point of 0 dBm would give. {sweep_note(results)}",
         "",
         f"Of the {2 * len(CORNERS)} judged records (sections 2 and 3), {missed} missed. "
         f"{len(failed) or 'No'} record run{'' if len(failed) == 1 else 's'} could not be read.",
         "",
         "## 2 Two-tone linearity",
         "",
-        "Tones at 140 and 141 GHz of equal available power are stepped by 2 dB over 24 "
+        "Tones at 140 and 141 GHz of equal available power are stepped by 2 dB over 26 "
         "runs. The IM3 slope is the least-squares slope of the stronger third-order "
         "product over the runs, counted from the lowest, whose products stay "
         f"{LINEAR_DBC:g} dB under the weaker tone. The output IP3 is extrapolated from "
@@ -223,7 +233,7 @@ def document(run, records, results):
         "",
         "## 3 Compression",
         "",
-        "One tone at 140 GHz is stepped by 1 dB over 47 runs. The gain is the available "
+        "One tone at 140 GHz is stepped by 1 dB over 51 runs. The gain is the available "
         "power gain, and the input 1 dB compression point is read against the gain of the "
         "lowest run. The extracted figure is row ip1db of the run, from the p1db "
         f"testbench. A record passes when the two agree within {IP1DB_TOLERANCE_DB:g} dB.",

@@ -25,7 +25,7 @@ rln    outn  0     50
 * ----------------------------------------------------------------------
 * Power sweep
 * ----------------------------------------------------------------------
-* The span of the two-tone sweep in 1 dB steps, 47 runs of 1 ns each
+* The span of the two-tone sweep in 1 dB steps, 51 runs of 1 ns each
 .options reltol=1e-7 abstol=1e-16 vntol=1e-10 trtol=1e4
 .control
 pre_osdi snola_lna.osdi
@@ -39,7 +39,7 @@ set first = "$&first"
 destroy all
 
 set kidx = 0
-while $kidx lt 47
+while $kidx lt 51
   let pin = $first + $kidx
   let vk = sqrt(800*1e-3*10^(pin/10))
   alterparam vemf = $&vk

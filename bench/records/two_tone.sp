@@ -27,9 +27,10 @@ rln    outn  0     50
 * ----------------------------------------------------------------------
 * Power sweep
 * ----------------------------------------------------------------------
-* 24 runs in 2 dB steps span 40 dB under to 6 dB over the input
-* compression that a 1 dBm output compression point gives at the model's
-* gain. Each run is 2.5 ns: the ramp, 0.4 ns to settle and the 2 ns
+* 26 runs in 2 dB steps span 40 dB under to 10 dB over the input power
+* that an output compression point of 0 dBm gives at the model's gain.
+* The corners' output compression points lie within 3 dB of 0 dBm, so
+* every sweep ends at least 5 dB over compression. Each run is 2.5 ns: the ramp, 0.4 ns to settle and the 2 ns
 * record of two beat periods that meas/model.py reads.
 *
 * trtol=1e4 holds the step at 0.05 ps. A step chosen by truncation error
@@ -48,7 +49,7 @@ set first = "$&first"
 destroy all
 
 set kidx = 0
-while $kidx lt 24
+while $kidx lt 26
   let pin = $first + 2*$kidx
   let vk = sqrt(800*1e-3*10^(pin/10))
   alterparam vtone = $&vk
