@@ -16,12 +16,13 @@ RUN      ?= build/signoff/snola
 RUN_NAME ?= signoff run of $(COMMIT)
 VIEWS    := build/views
 VIEW_JOBS ?= 5
+RECORDS  := build/records
 
 comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: setup sim corners crossed schematic datasheet test gds check plots plot-gain views lock clean
+.PHONY: setup sim corners crossed schematic datasheet test gds check plots plot-gain views records lock clean
 
 # ----------------------------------------------------------------------
 # Environment
@@ -117,9 +118,6 @@ plots: setup gds plot-gain
 	$(KLAYOUT) -r layout/plot_core.py
 	PYTHONPATH=. $(VENV)/bin/python doc/plot_corners.py $(RUN) "$(RUN_NAME)" --out doc/plots
 
-# Placeholder for the plot of gain against input power
-plot-gain:
-
 # ----------------------------------------------------------------------
 # Customer views
 # ----------------------------------------------------------------------
@@ -137,6 +135,24 @@ views: setup gds
 	cd $(VIEWS) && ngspice -b example.sp > run/example.log 2>&1
 	$(VENV)/bin/python -m meas.views example $(VIEWS)/run/example.log \
 	  $(VIEWS)/run/spec/model/tt/command.log
+
+# ----------------------------------------------------------------------
+# Long records on the fitted model
+# ----------------------------------------------------------------------
+# RUN is a whole sign-off run, whose model bench gives the model of each
+# corner. Every corner runs even after a failed one. A missed record
+# still exits 0, and a run that cannot be made or read exits 1.
+records: setup
+	@status=0; for corner in $(CORNERS_ALL); do \
+	  bash bench/records.sh $(RUN) $$corner $(RECORDS) || status=1; \
+	done; \
+	PYTHONPATH=. $(VENV)/bin/python doc/records.py $(RUN) $(RECORDS) doc/records.md || status=1; \
+	exit $$status
+
+plot-gain: setup
+	bash bench/records.sh $(RUN) tt $(RECORDS) compression
+	bash bench/records.sh $(RUN) fast_cold $(RECORDS) compression
+	PYTHONPATH=. $(VENV)/bin/python doc/plot_gain.py $(RUN) $(RECORDS) doc/plots/gain_pin.png
 
 # ----------------------------------------------------------------------
 # Developer only: copy the frozen limits beside the project

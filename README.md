@@ -67,7 +67,7 @@ The other targets are listed below. What they write under build/ is never commit
 | `make views` | The four-port Touchstone file of the extracted amplifier at each corner, and the compiled model with its fitted cards, under build/views/ |
 | `make gds` | The drawn core, build/gds/snola_core.gds |
 | `make plots` | The curves of the datasheet in doc/plots/ and the picture of the core, doc/snola_core.png |
-| `make records` | The long records made with the model, doc/records.md |
+| `make records` | The long records made with the fitted model of each corner of a whole sign-off run (RUN, build/signoff/snola by default), doc/records.md; `make plot-gain` draws doc/plots/gain_pin.png from the same run |
 | `make corners` | The power testbench at every corner, for the bias table of the datasheet (build/corners/) |
 | `make schematic` | The RF testbenches at every corner with the core's schematic in place of its extraction (build/schematic/) |
 | `make crossed` | The short testbenches at four crossed corners, outside CI |
@@ -97,6 +97,11 @@ Each block is one hand-written SPICE subcircuit, listed in the table below with 
 | bench/model/ | Decks of the model bench, on the amplifier (amp_*) and on the model (lna_*) |
 | meas/ | Reduction of raw files to figures (scikit-rf, spicelib) |
 | meas/model.py | Fit of the model's parameters and the model's figures |
+| meas/records.py, meas/views.py | Reduction of the long model records, and the Touchstone files and model cards of `make views` |
+| bench/records/, bench/records.sh | Decks and runner of the long records on the fitted model, outside CI |
+| doc/plot_corners.py, doc/plot_gain.py | The curves of the datasheet in doc/plots/ |
+| doc/records.py | Generator of doc/records.md |
+| model/snola_lna_example.sp | Example deck for the compiled model, copied by `make views` |
 | doc/datasheet.py | Generator of doc/datasheet.md and the results table above |
 | doc/datasheet.in.md | Text of the datasheet, with the places of its tables |
 | tests/ | Tests of the reduction code and the generator, with their cases and the planted faults |
