@@ -558,3 +558,16 @@ lies at the 1 dB point. The model's input 1 dB point is then within
 0.73 dB of the extracted amplifier at every corner (a run of the records
 on the refitted models of every corner, with the extracted figures of
 the run of 8585f4c).
+
+1.50 Floor under the two-tone products
+--------------------------------------
+
+The first two-tone decks on the model let ngspice choose the step by its
+truncation error. The step then followed the 1 GHz beat, and the
+integration error, about (w h)^2 / 12 at 0.1 ps and 140 GHz, was
+modulated with it and put sidebands on 139 and 142 GHz about 65 dB under
+the tones. In the long sweep of doc/records.md the third-order products
+rose at a slope of about 1.5 over its lowest 14 dB. The two-tone decks of
+the records and of the model bench now hold the step at 0.05 ps with
+trtol, and the products fall at 3 dB/dB down to 100 dB under the tones.
+The model bench's one-point OIP3 at tt moved from 10.05 to 10.01 dBm.

@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from doc.results_table import CORNERS, read_log, read_values
+from doc.datasheet import corner_names, read_config, read_figures, read_values
 from meas import Refusal
 from meas.records import (AGREEMENT_DB, IP1DB_TOLERANCE_DB, IP3_TOLERANCE_DB, LINEAR_DBC,
                           SLOPE_EXPECTED, SLOPE_TOLERANCE, compression_record, spectrum_record,
@@ -13,21 +13,20 @@ from meas.records import (AGREEMENT_DB, IP1DB_TOLERANCE_DB, IP3_TOLERANCE_DB, LI
 from meas.sp import GAIN_BAND_HZ
 
 
+CONFIG = read_config()
+CORNERS = corner_names(CONFIG)
+
+
 def spec_value(values, row, corner):
-    if (row, corner) not in values:
+    if (row, corner, "") not in values:
         raise Refusal(f"spec/values.csv has no row {row} at {corner}")
-    return values[(row, corner)]
+    return values[(row, corner, "")][0]
 
 
 def extracted_reference_db(run, corner):
     """Small-signal gain of the p1db testbench, against which ip1db is read."""
     path = Path(run) / "spec" / "p1db" / corner / "post.log"
-    if not path.is_file():
-        raise Refusal(f"{path}: missing")
-    figures = read_log(path)
-    if "gain_ss_db" not in figures:
-        raise Refusal(f"{path}: no line 'gain_ss_db = ...'")
-    return figures["gain_ss_db"]
+    return read_figures(path, ["gain_ss_db"])["gain_ss_db"]
 
 
 def verdict(record):
@@ -275,7 +274,11 @@ def main(argv):
     if not values_path.is_file():
         print(f"records: {values_path} is missing", file=sys.stderr)
         return 1
-    values = read_values(values_path)
+    try:
+        values = read_values(values_path, CONFIG)
+    except Refusal as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
     results = {corner: corner_records(run, records, corner, values) for corner in CORNERS}
     text, complete = document(run, records, results)
     Path(output).write_text(text)

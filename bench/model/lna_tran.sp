@@ -21,11 +21,14 @@ rln    outn  0     50
 
 * 2.5 ns: the ramp and 0.4 ns to settle, then the 2 ns record of two
 * beat periods that meas/model.py reads.
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+* A step that follows the truncation error moves with the 1 GHz beat and
+* puts a floor about 65 dB under the tones on 139 and 142 GHz, so trtol
+* holds the step at 0.05 ps.
+.options reltol=1e-7 abstol=1e-16 vntol=1e-10 trtol=1e4
 .control
 pre_osdi snola_lna.osdi
 set num_threads=1
-tran 0.1p 2.5n 0 0.1p
+tran 0.05p 2.5n 0 0.05p
 let vout = v(outp) - v(outn)
 write lna_tran.raw vout
 .endc
