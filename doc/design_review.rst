@@ -383,3 +383,66 @@ doc/failures.rst.
      - low
      - None.
      - bounding box of `make gds`.
+
+6 Findings of the model
+=======================
+
+The fit of model/snola_lna.va to the extracted amplifier raised the cases
+below. Each was found by the model bench at the five corners, by its
+tests on an ideal amplifier of known parameters, or by the long records
+of `make records`, and those with a design failure have their note in
+doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The output admittance of the amplifier falls with frequency across
+       the band, because Cout sits in series with it. A parallel R, L and
+       C fitted to S22 gave a negative L and C at every corner.
+     - high
+     - Only R2 is taken from S22, at 140 GHz. Each node is fitted to its
+       own measured transfer, through the stage-1 tank o1 (1.45).
+     - model_match at every corner; test_model.py on the ideal amplifier.
+   * - M2
+     - A tanh fitted to the gain at output powers of -4 and +2 dBm
+       compressed 0.87 dB early at tt and 1.13 dB early at slow_cold
+       against the p1db testbench.
+     - medium
+     - The two runs sit at -10 and 0 dBm, so the upper one lies at the
+       1 dB point (1.49). The model is within 0.73 dB of the testbench.
+     - compression record of doc/records.md.
+   * - M3
+     - At fast_hot stage 1 compressed by only 0.009 dB between the two
+       runs, and the fit refused the corner.
+     - medium
+     - A stage under 0.01 dB takes the compression current that gives
+       exactly 0.01 dB (1.46).
+     - model bench at fast_hot; test_model.py.
+   * - M4
+     - A step that follows the truncation error put a floor about 65 dB
+       under the tones on the third-order products.
+     - low
+     - The step of every two-tone run is held at 0.05 ps (1.50).
+     - two-tone record of doc/records.md, IM3 slope 3 within 0.01.
+   * - M5
+     - A fault on the row model_s21 cannot be caught while the row misses
+       at slow_hot and slow_cold, and Cm at a tenth of its area lies under
+       the least MIM plate and is not extracted at all.
+     - medium
+     - Cm at ten times its area, aimed at tt through the model bench there
+       (1.48).
+     - fault model_s21 in signoff/snola.toml.
+   * - M6
+     - The small-signal reference of the p1db testbench, its run at
+       -40 dBm, lies 0.10 to 0.41 dB under S21 of the same run, so ip1db
+       reads that much high.
+     - low
+     - None yet. ip1db meets its limit by more than 10 dB at every corner.
+     - compression record of doc/records.md, which gives both references.
