@@ -444,5 +444,5 @@ doc/failures.rst.
        -40 dBm, lies 0.10 to 0.41 dB under S21 of the same run, so ip1db
        reads that much high.
      - low
-     - None yet. ip1db meets its limit by more than 10 dB at every corner.
+     - None yet. ip1db meets its limit by 4.5 dB or more at every corner.
      - compression record of doc/records.md, which gives both references.
