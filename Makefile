@@ -146,13 +146,13 @@ records: setup
 	@status=0; for corner in $(CORNERS_ALL); do \
 	  bash bench/records.sh $(RUN) $$corner $(RECORDS) || status=1; \
 	done; \
-	PYTHONPATH=. $(VENV)/bin/python doc/records.py $(RUN) $(RECORDS) doc/records.md || status=1; \
+	PYTHONPATH=. $(VENV)/bin/python doc/records.py $(RUN) $(RECORDS) doc/records.md "$(RUN_NAME)" || status=1; \
 	exit $$status
 
 plot-gain: setup
 	bash bench/records.sh $(RUN) tt $(RECORDS) compression
 	bash bench/records.sh $(RUN) fast_cold $(RECORDS) compression
-	PYTHONPATH=. $(VENV)/bin/python doc/plot_gain.py $(RUN) $(RECORDS) doc/plots/gain_pin.png
+	PYTHONPATH=. $(VENV)/bin/python doc/plot_gain.py $(RUN) $(RECORDS) doc/plots/gain_pin.png "$(RUN_NAME)"
 
 # ----------------------------------------------------------------------
 # Developer only: copy the frozen limits beside the project

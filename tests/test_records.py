@@ -244,17 +244,17 @@ def test_a_corner_without_runs_is_listed_and_fails(simulate, tmp_path):
         "row,where,value,unit,netlist\nip1db,tt,-22.5,dBm,schematic\n")
 
     output = tmp_path / "records.md"
-    assert records_main(run, records, output) == 1
+    assert records_main(run, records, output, "signoff run of nothing") == 1
     text = output.read_text()
     assert "| tt | -50 to -18 | 20.00 | 19.90 |" in text
     assert "| MISS |" in text
     assert "- slow_hot, compression:" in text
 
     (run / "spec" / "model" / "tt" / "lna.spice").write_text(card.replace("0.05", "0.06"))
-    assert records_main(run, records, output) == 1
+    assert records_main(run, records, output, "signoff run of nothing") == 1
     assert "is not the model card" in output.read_text()
 
 
 def test_a_run_without_values_fails(tmp_path):
-    assert records_main(tmp_path, tmp_path, tmp_path / "records.md") == 1
+    assert records_main(tmp_path, tmp_path, tmp_path / "records.md", "signoff run of nothing") == 1
     assert not (tmp_path / "records.md").exists()
