@@ -416,7 +416,7 @@ doc/failures.rst.
        against the p1db testbench.
      - medium
      - The two runs sit at -10 and 0 dBm, so the upper one lies at the
-       1 dB point (1.49). The model is within 0.73 dB of the testbench.
+       1 dB point (1.49). The model is within 0.74 dB of the testbench.
      - compression record of doc/records.md.
    * - M3
      - At fast_hot stage 1 compressed by only 0.009 dB between the two

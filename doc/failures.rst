@@ -555,7 +555,7 @@ model's input 1 dB point 0.87 dB under the extracted p1db testbench at tt
 and 1.13 dB under at slow_cold, against 1 dB allowed. The two runs now
 sit at -10 and 0 dBm, so the lower one is nearly linear and the upper one
 lies at the 1 dB point. The model's input 1 dB point is then within
-0.73 dB of the extracted amplifier at every corner (doc/records.md, from
+0.74 dB of the extracted amplifier at every corner (doc/records.md, from
 the signoff run of commit 78dccd3).
 
 1.50 Floor under the two-tone products

@@ -40,6 +40,7 @@ from meas.fundamental import fit_carrier
 from meas.guard import check_stages
 from meas.noise import BOLTZMANN, REFERENCE_KELVIN, output_density, voltage_gain_squared
 from meas.rawfile import read_vectors
+from meas.runlog import value
 from meas.sp import read_mixed_mode
 
 ELECTRON = 1.602176634e-19
@@ -288,16 +289,10 @@ def check_run(folder, name):
 
 
 def logged_value(text, name, path):
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
-    if len(found) != 1:
-        raise Refusal(f"{path}: {len(found)} lines '{name} = ...', expected one")
     try:
-        value = float(found[0])
-    except ValueError as error:
-        raise Refusal(f"{path}: '{name} = {found[0]}' does not parse") from error
-    if not math.isfinite(value):
-        raise Refusal(f"{path}: '{name} = {found[0]}' is not finite")
-    return value
+        return value(text, name)
+    except Refusal as error:
+        raise Refusal(f"{path}: {error}") from error
 
 
 def s21_at_carrier(path):

@@ -3,14 +3,12 @@
 # ======================================================================
 
 import numpy as np
-from scipy.interpolate import CubicSpline
-from scipy.optimize import brentq
 
 from meas import CARRIER_HZ, Refusal
 from meas.band import EDGE_SLACK, check_span, magnitude_db
 from meas.fundamental import available_watt, decibel, fit_carrier, output_watt
 from meas.model import check_run, output_ip3_dbm, tone_powers_dbm
-from meas.p1db import COMPRESSION_DB, list_runs
+from meas.p1db import compression_input, list_runs
 from meas.rawfile import read_vectors
 from meas.sp import GAIN_BAND_HZ, read_mixed_mode
 
@@ -85,28 +83,20 @@ def two_tone_record(folder, bench_oip3_dbm):
 # Single-tone compression
 # ----------------------------------------------------------------------
 def one_db_input(points):
-    """Input power where a sweep's gain is 1 dB under that of its lowest run.
+    """Input power where a sweep's gain is 1 dB under that of its lowest run,
+    read as the p1db testbench reads the transistors.
 
-    points holds (input dBm, gain dB) pairs. A cubic spline through every
-    run is solved between the last run under 1 dB and the first at or
-    over it.
+    points holds (input dBm, gain dB) pairs.
     """
     ordered = sorted(points)
-    inputs = np.array([point[0] for point in ordered], dtype=float)
-    gains = np.array([point[1] for point in ordered], dtype=float)
     if len(ordered) < LINEAR_POINTS_MIN:
         raise Refusal(f"{len(ordered)} runs, the sweep needs {LINEAR_POINTS_MIN}")
-    if not np.all(np.isfinite(gains)) or len(set(inputs)) != len(inputs):
+    inputs = [point[0] for point in ordered]
+    if not all(np.isfinite([gain for _, gain in ordered])) or len(set(inputs)) != len(inputs):
         raise Refusal("gains not finite or input powers repeated")
 
-    target = gains[0] - COMPRESSION_DB
-    over = np.nonzero(gains <= target)[0]
-    if len(over) == 0:
-        raise Refusal(f"no input power up to {inputs[-1]:g} dBm compresses the gain "
-                      f"by {COMPRESSION_DB:g} dB")
-    upper = over[0]
-    spline = CubicSpline(inputs, gains)
-    found = brentq(lambda x: spline(x) - target, inputs[upper - 1], inputs[upper], xtol=1e-9)
+    runs = [{"input_dbm": input_dbm, "gain_db": gain_db} for input_dbm, gain_db in ordered]
+    found = compression_input(runs, ordered[0][1])
     if found - inputs[0] < REFERENCE_MARGIN_DB:
         raise Refusal(f"the lowest run at {inputs[0]:g} dBm is less than "
                       f"{REFERENCE_MARGIN_DB:g} dB under the 1 dB point at {found:.4g} dBm")

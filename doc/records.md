@@ -30,11 +30,11 @@ The compression records are given in the following table.
 
 | Corner | Sweep (dBm) | Model gain (dB) | Extracted gain (dB) | Model IP1dB (dBm) | Extracted IP1dB (dBm) | Difference (dB) | Record |
 |---|---|---|---|---|---|---|---|
-| tt | -55 to -5 | 15.76 | 15.50 | -14.41 | -13.73 | -0.68 | pass |
-| slow_hot | -48 to 2 | 8.21 | 7.82 | -9.38 | -8.91 | -0.47 | pass |
-| slow_cold | -52 to -2 | 12.04 | 11.68 | -13.09 | -12.36 | -0.73 | pass |
-| fast_cold | -63 to -13 | 23.15 | 23.08 | -18.89 | -19.46 | +0.56 | pass |
-| fast_hot | -59 to -9 | 19.49 | 19.38 | -16.75 | -16.50 | -0.25 | pass |
+| tt | -55 to -5 | 15.76 | 15.50 | -14.43 | -13.73 | -0.70 | pass |
+| slow_hot | -48 to 2 | 8.21 | 7.82 | -9.41 | -8.91 | -0.49 | pass |
+| slow_cold | -52 to -2 | 12.04 | 11.68 | -13.09 | -12.36 | -0.74 | pass |
+| fast_cold | -63 to -13 | 23.15 | 23.08 | -18.90 | -19.46 | +0.56 | pass |
+| fast_hot | -59 to -9 | 19.49 | 19.38 | -16.77 | -16.50 | -0.27 | pass |
 
 The extracted gain is that of the p1db testbench's run at -40 dBm. It lies 0.06 to 0.39 dB under the model's gain, which follows S21. Each 1 dB point is read against its own reference, so a lower reference moves the extracted point to a higher input power.
 
