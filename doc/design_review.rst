@@ -446,3 +446,22 @@ doc/failures.rst.
      - low
      - None yet. ip1db meets its limit by 4.5 dB or more at every corner.
      - compression record of doc/records.md, which gives both references.
+
+7 Findings of the datasheet
+===========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The crossed-corner table gave an earlier build's schematic figures,
+       and the start-up rows did not define settled.
+     - low
+     - Extracted-core results in words; start-up bands stated.
+     - datasheet sections 3 to 5.

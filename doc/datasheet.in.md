@@ -77,20 +77,22 @@ It is judged at the five corners below, with the kit's HBT, rppd and MIM corner 
 
 {{corners}}
 
-`make crossed` runs the sp, noise, power, startup and loops testbenches at four crossed corners outside CI (signoff/crossed/snola_crossed.toml). The table gives what `make crossed` printed on the schematic of an earlier build, with three-emitter stage devices, Le1 and estimated wire loads. It was not rerun on the extracted core.
+`make crossed` runs the sp, noise, power, startup and loops testbenches at four crossed corners outside CI (signoff/crossed/snola_crossed.toml). The table gives, for the shipped design with its extracted core, which of the rows S21 at 140 GHz, least S21 from 125 to 155 GHz and NF at 140 GHz meet their limits. NF at hbt_slow_passive_fast is from the noise testbench of `make crossed` on the extracted core of commit 59c04b3. The other results are from S-parameter and noise runs of the whole amplifier with its extracted core whose figures are not kept in the project, so the table gives no figure for them. The power, startup and loops rows have not been run at these corners on the extracted core.
 
-| Crossed corner | vcc (V) | Temperature | res, cap / hbt | S21 at 140 GHz (dB) | Least S21 (dB) | NF (dB) | Result |
-|---|---|---|---|---|---|---|---|
-| slow_cold_high | 2.625 | −40 °C | wcs / wcs | 15.55 | 12.22 | 6.53 | every row met |
-| fast_hot_low | 2.375 | 85 °C | bcs / bcs | 20.67 | 14.58 | 5.76 | every row met |
-| hbt_slow_passive_fast | 2.375 | 85 °C | bcs / wcs | 11.94 | 8.31 | 8.81 | S21, least S21 and NF missed, as at slow_hot |
-| hbt_fast_passive_slow | 2.625 | −40 °C | wcs / bcs | 24.08 | 18.87 | 4.05 | every row met |
+| Crossed corner | vcc (V) | Temperature | res, cap / hbt | Result |
+|---|---|---|---|---|
+| slow_cold_high | 2.625 | −40 °C | wcs / wcs | S21 at 140 GHz and least S21 missed, as at slow_cold; NF met |
+| fast_hot_low | 2.375 | 85 °C | bcs / bcs | S21, least S21 and NF met |
+| hbt_slow_passive_fast | 2.375 | 85 °C | bcs / wcs | S21, least S21 and NF missed, as at slow_hot (NF 9.63 dB against at most 8 dB, extracted) |
+| hbt_fast_passive_slow | 2.625 | −40 °C | wcs / bcs | S21, least S21 and NF met |
 
 ## 4 Electrical characteristics at tt
 
 Every row of the sign-off at the typical corner is given below, from spec/values.csv of {{run_name}}. The status is the one that signoff gave the row over all its corners, or pending where the row stands in signoff/pending. A stretch row is printed and gates nothing.
 
 {{typical}}
+
+The start-up rows count the bias as settled once vreg is within 1.05 to 1.30 V, vb2 within 0.70 to 1.00 V above vcc/2, the cascode nodes within 50 mV of vcc/2 and each stage current within 0.6 to 1.3 of its nominal, and the stage currents then keep rising to their final values through the mirrors' rbm base filters.
 
 The mismatch rows are drawn at tt over 30 fixed-seed samples. Where a row gives two values they are its 3σ low and 3σ high.
 
@@ -101,6 +103,8 @@ The mismatch rows are drawn at tt over 30 fixed-seed samples. Where a row gives 
 The table below gives every corner row at each corner, from the same run.
 
 {{every_corner}}
+
+The start-up rows count the bias as settled in the bands given in section 4, and the stage currents then keep rising to their final values through the mirrors' rbm base filters.
 
 ![S21, S11 and S22 at five corners, extracted](plots/sparams.png)
 

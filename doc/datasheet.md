@@ -84,14 +84,14 @@ It is judged at the five corners below, with the kit's HBT, rppd and MIM corner 
 | fast_cold | ff | 2.625 | -40 | bcs | bcs | bcs |
 | fast_hot | ff | 2.625 | 85 | bcs | bcs | bcs |
 
-`make crossed` runs the sp, noise, power, startup and loops testbenches at four crossed corners outside CI (signoff/crossed/snola_crossed.toml). The table gives what `make crossed` printed on the schematic of an earlier build, with three-emitter stage devices, Le1 and estimated wire loads. It was not rerun on the extracted core.
+`make crossed` runs the sp, noise, power, startup and loops testbenches at four crossed corners outside CI (signoff/crossed/snola_crossed.toml). The table gives, for the shipped design with its extracted core, which of the rows S21 at 140 GHz, least S21 from 125 to 155 GHz and NF at 140 GHz meet their limits. NF at hbt_slow_passive_fast is from the noise testbench of `make crossed` on the extracted core of commit 59c04b3. The other results are from S-parameter and noise runs of the whole amplifier with its extracted core whose figures are not kept in the project, so the table gives no figure for them. The power, startup and loops rows have not been run at these corners on the extracted core.
 
-| Crossed corner | vcc (V) | Temperature | res, cap / hbt | S21 at 140 GHz (dB) | Least S21 (dB) | NF (dB) | Result |
-|---|---|---|---|---|---|---|---|
-| slow_cold_high | 2.625 | −40 °C | wcs / wcs | 15.55 | 12.22 | 6.53 | every row met |
-| fast_hot_low | 2.375 | 85 °C | bcs / bcs | 20.67 | 14.58 | 5.76 | every row met |
-| hbt_slow_passive_fast | 2.375 | 85 °C | bcs / wcs | 11.94 | 8.31 | 8.81 | S21, least S21 and NF missed, as at slow_hot |
-| hbt_fast_passive_slow | 2.625 | −40 °C | wcs / bcs | 24.08 | 18.87 | 4.05 | every row met |
+| Crossed corner | vcc (V) | Temperature | res, cap / hbt | Result |
+|---|---|---|---|---|
+| slow_cold_high | 2.625 | −40 °C | wcs / wcs | S21 at 140 GHz and least S21 missed, as at slow_cold; NF met |
+| fast_hot_low | 2.375 | 85 °C | bcs / bcs | S21, least S21 and NF met |
+| hbt_slow_passive_fast | 2.375 | 85 °C | bcs / wcs | S21, least S21 and NF missed, as at slow_hot (NF 9.63 dB against at most 8 dB, extracted) |
+| hbt_fast_passive_slow | 2.625 | −40 °C | wcs / bcs | S21, least S21 and NF met |
 
 ## 4 Electrical characteristics at tt
 
@@ -118,6 +118,8 @@ Every row of the sign-off at the typical corner is given below, from spec/values
 | Model S21 at 140 GHz against the transistors | at most 0.5 | 0.03255 | dB | model | pass |
 | Model S21 at 140 GHz | at least 15 | 15.77 | dB | model | pending |
 | Model two-tone output IP3 at 140 GHz, recorded | recorded (stretch) | 10.01 | dBm | model | stretch, gates nothing |
+
+The start-up rows count the bias as settled once vreg is within 1.05 to 1.30 V, vb2 within 0.70 to 1.00 V above vcc/2, the cascode nodes within 50 mV of vcc/2 and each stage current within 0.6 to 1.3 of its nominal, and the stage currents then keep rising to their final values through the mirrors' rbm base filters.
 
 The mismatch rows are drawn at tt over 30 fixed-seed samples. Where a row gives two values they are its 3σ low and 3σ high.
 
@@ -153,6 +155,8 @@ The table below gives every corner row at each corner, from the same run.
 | Model S21 at 140 GHz against the transistors | at most 0.5 | dB | 0.03255 | 0.0113 | 0.02454 | 0.03429 | 0.0282 | model | pass |
 | Model S21 at 140 GHz | at least 15 | dB | 15.77 | 8.213 | 12.05 | 23.15 | 19.5 | model | pending |
 | Model two-tone output IP3 at 140 GHz, recorded | recorded (stretch) | dBm | 10.01 | 7.244 | 7.363 | 13.08 | 11.55 | model | stretch, gates nothing |
+
+The start-up rows count the bias as settled in the bands given in section 4, and the stage currents then keep rising to their final values through the mirrors' rbm base filters.
 
 ![S21, S11 and S22 at five corners, extracted](plots/sparams.png)
 
@@ -351,5 +355,6 @@ The items below stand in signoff/pending, so the project is SIGNOFF OPEN while t
 | `snola:spec:s21_140_mc` | 14.83 dB at the 3 sigma low of 30 samples at tt against 15 dB, extracted core (16.54 dB on the schematic). S21 at 140 GHz at tt without mismatch is 15.80 dB, so the margin went to extraction (1.42). |
 | `snola:spec:model_s21` | 8.21 dB at slow_hot and 12.05 dB at slow_cold against 15 dB (tt 15.77, fast_cold 23.15, fast_hot 19.50). The model follows the extracted amplifier within 0.04 dB at every corner (model_match), so it misses where s21_140 misses. |
 | `snola_core:spec:core_s21_140` | 8.22 dB at slow_hot and 12.07 dB at slow_cold against 15 dB, extracted core. Same cause as snola:spec:s21_140. |
-| `crossed_hbt_slow_passive_fast` | S21 at 140 GHz 11.94 dB, least S21 8.31 dB and NF 8.81 dB at hbt wcs with res and cap bcs, 2.375 V, 85 C (make crossed, schematic of the earlier three-emitter stage 1, not rerun on the extracted core), the slow_hot misses again. |
+| `crossed_hbt_slow_passive_fast` | S21 at 140 GHz, least S21 and NF miss at hbt wcs with res and cap bcs, 2.375 V, 85 C, extracted core, as at slow_hot. NF 9.63 dB against 8 dB (noise testbench of make crossed on commit 59c04b3); no S21 figure of this corner on the extracted core is kept. |
+| `crossed_slow_cold_high` | S21 at 140 GHz and least S21 miss at ss with res, cap and hbt wcs, 2.625 V, -40 C, extracted core, as at slow_cold (snola:spec:s21_140 and s21_band); no figure of this corner on the extracted core is kept. |
 | `core_ground` | Inside the drawn core the eight gnd labels (the ends of the plate stacks and the v2 pairs) and 10 of the 26 substrate ties of the stage blocks meet only through the substrate. LVS and extraction pass, because the substrate joins them, and the top level must join the labels by metal. A Metal1 ground mesh through the blocks is not drawn yet. |
