@@ -463,5 +463,5 @@ doc/failures.rst.
      - The crossed-corner table gave an earlier build's schematic figures,
        and the start-up rows did not define settled.
      - low
-     - Extracted-core results in words; start-up bands stated.
+     - Extracted-core results, figures for the misses; bands stated.
      - datasheet sections 3 to 5.

@@ -77,13 +77,13 @@ It is judged at the five corners below, with the kit's HBT, rppd and MIM corner 
 
 {{corners}}
 
-`make crossed` runs the sp, noise, power, startup and loops testbenches at four crossed corners outside CI (signoff/crossed/snola_crossed.toml). The table gives, for the shipped design with its extracted core, which of the rows S21 at 140 GHz, least S21 from 125 to 155 GHz and NF at 140 GHz meet their limits. NF at hbt_slow_passive_fast is from the noise testbench of `make crossed` on the extracted core of commit 59c04b3. The other results are from S-parameter and noise runs of the whole amplifier with its extracted core whose figures are not kept in the project, so the table gives no figure for them. The power, startup and loops rows have not been run at these corners on the extracted core.
+`make crossed` runs the sp, noise, power, startup and loops testbenches at four crossed corners outside CI (signoff/crossed/snola_crossed.toml). The table gives, for the shipped design with its extracted core, which of the rows S21 at 140 GHz, least S21 from 125 to 155 GHz and NF at 140 GHz meet their limits. The figures of the misses are from the sp and noise testbenches of `make crossed` on the extracted core of commit 59c04b3. The met results are from S-parameter and noise runs of the whole amplifier with its extracted core whose figures are not kept in the project, so the table gives no figure for them. The power, startup and loops rows have not been run at these corners on the extracted core.
 
 | Crossed corner | vcc (V) | Temperature | res, cap / hbt | Result |
 |---|---|---|---|---|
-| slow_cold_high | 2.625 | −40 °C | wcs / wcs | S21 at 140 GHz and least S21 missed, as at slow_cold; NF met |
+| slow_cold_high | 2.625 | −40 °C | wcs / wcs | S21 at 140 GHz 12.35 dB and least S21 6.57 dB missed, as at slow_cold; NF met |
 | fast_hot_low | 2.375 | 85 °C | bcs / bcs | S21, least S21 and NF met |
-| hbt_slow_passive_fast | 2.375 | 85 °C | bcs / wcs | S21, least S21 and NF missed, as at slow_hot (NF 9.63 dB against at most 8 dB, extracted) |
+| hbt_slow_passive_fast | 2.375 | 85 °C | bcs / wcs | S21 at 140 GHz 8.62 dB, least S21 3.15 dB and NF 9.63 dB missed, as at slow_hot |
 | hbt_fast_passive_slow | 2.625 | −40 °C | wcs / bcs | S21, least S21 and NF met |
 
 ## 4 Electrical characteristics at tt
@@ -92,7 +92,7 @@ Every row of the sign-off at the typical corner is given below, from spec/values
 
 {{typical}}
 
-The start-up rows count the bias as settled once vreg is within 1.05 to 1.30 V, vb2 within 0.70 to 1.00 V above vcc/2, the cascode nodes within 50 mV of vcc/2 and each stage current within 0.6 to 1.3 of its nominal, and the stage currents then keep rising to their final values through the mirrors' rbm base filters.
+The start-up rows count the bias as settled once vreg is within 1.05 to 1.30 V, vb2 within 0.70 to 1.00 V above vcc/2, the cascode nodes within 50 mV of vcc/2 and each stage current within 0.6 to 1.3 of its nominal, and the stage currents then keep rising to their final values through the base resistors of the bias mirrors.
 
 The mismatch rows are drawn at tt over 30 fixed-seed samples. Where a row gives two values they are its 3σ low and 3σ high.
 
@@ -104,7 +104,7 @@ The table below gives every corner row at each corner, from the same run.
 
 {{every_corner}}
 
-The start-up rows count the bias as settled in the bands given in section 4, and the stage currents then keep rising to their final values through the mirrors' rbm base filters.
+The start-up rows count the bias as settled in the bands of section 4, before the stage currents reach their final values.
 
 ![S21, S11 and S22 at five corners, extracted](plots/sparams.png)
 

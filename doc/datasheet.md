@@ -84,13 +84,13 @@ It is judged at the five corners below, with the kit's HBT, rppd and MIM corner 
 | fast_cold | ff | 2.625 | -40 | bcs | bcs | bcs |
 | fast_hot | ff | 2.625 | 85 | bcs | bcs | bcs |
 
-`make crossed` runs the sp, noise, power, startup and loops testbenches at four crossed corners outside CI (signoff/crossed/snola_crossed.toml). The table gives, for the shipped design with its extracted core, which of the rows S21 at 140 GHz, least S21 from 125 to 155 GHz and NF at 140 GHz meet their limits. NF at hbt_slow_passive_fast is from the noise testbench of `make crossed` on the extracted core of commit 59c04b3. The other results are from S-parameter and noise runs of the whole amplifier with its extracted core whose figures are not kept in the project, so the table gives no figure for them. The power, startup and loops rows have not been run at these corners on the extracted core.
+`make crossed` runs the sp, noise, power, startup and loops testbenches at four crossed corners outside CI (signoff/crossed/snola_crossed.toml). The table gives, for the shipped design with its extracted core, which of the rows S21 at 140 GHz, least S21 from 125 to 155 GHz and NF at 140 GHz meet their limits. The figures of the misses are from the sp and noise testbenches of `make crossed` on the extracted core of commit 59c04b3. The met results are from S-parameter and noise runs of the whole amplifier with its extracted core whose figures are not kept in the project, so the table gives no figure for them. The power, startup and loops rows have not been run at these corners on the extracted core.
 
 | Crossed corner | vcc (V) | Temperature | res, cap / hbt | Result |
 |---|---|---|---|---|
-| slow_cold_high | 2.625 | −40 °C | wcs / wcs | S21 at 140 GHz and least S21 missed, as at slow_cold; NF met |
+| slow_cold_high | 2.625 | −40 °C | wcs / wcs | S21 at 140 GHz 12.35 dB and least S21 6.57 dB missed, as at slow_cold; NF met |
 | fast_hot_low | 2.375 | 85 °C | bcs / bcs | S21, least S21 and NF met |
-| hbt_slow_passive_fast | 2.375 | 85 °C | bcs / wcs | S21, least S21 and NF missed, as at slow_hot (NF 9.63 dB against at most 8 dB, extracted) |
+| hbt_slow_passive_fast | 2.375 | 85 °C | bcs / wcs | S21 at 140 GHz 8.62 dB, least S21 3.15 dB and NF 9.63 dB missed, as at slow_hot |
 | hbt_fast_passive_slow | 2.625 | −40 °C | wcs / bcs | S21, least S21 and NF met |
 
 ## 4 Electrical characteristics at tt
@@ -119,7 +119,7 @@ Every row of the sign-off at the typical corner is given below, from spec/values
 | Model S21 at 140 GHz | at least 15 | 15.77 | dB | model | pending |
 | Model two-tone output IP3 at 140 GHz, recorded | recorded (stretch) | 10.01 | dBm | model | stretch, gates nothing |
 
-The start-up rows count the bias as settled once vreg is within 1.05 to 1.30 V, vb2 within 0.70 to 1.00 V above vcc/2, the cascode nodes within 50 mV of vcc/2 and each stage current within 0.6 to 1.3 of its nominal, and the stage currents then keep rising to their final values through the mirrors' rbm base filters.
+The start-up rows count the bias as settled once vreg is within 1.05 to 1.30 V, vb2 within 0.70 to 1.00 V above vcc/2, the cascode nodes within 50 mV of vcc/2 and each stage current within 0.6 to 1.3 of its nominal, and the stage currents then keep rising to their final values through the base resistors of the bias mirrors.
 
 The mismatch rows are drawn at tt over 30 fixed-seed samples. Where a row gives two values they are its 3σ low and 3σ high.
 
@@ -156,7 +156,7 @@ The table below gives every corner row at each corner, from the same run.
 | Model S21 at 140 GHz | at least 15 | dB | 15.77 | 8.213 | 12.05 | 23.15 | 19.5 | model | pending |
 | Model two-tone output IP3 at 140 GHz, recorded | recorded (stretch) | dBm | 10.01 | 7.244 | 7.363 | 13.08 | 11.55 | model | stretch, gates nothing |
 
-The start-up rows count the bias as settled in the bands given in section 4, and the stage currents then keep rising to their final values through the mirrors' rbm base filters.
+The start-up rows count the bias as settled in the bands of section 4, before the stage currents reach their final values.
 
 ![S21, S11 and S22 at five corners, extracted](plots/sparams.png)
 
@@ -355,6 +355,6 @@ The items below stand in signoff/pending, so the project is SIGNOFF OPEN while t
 | `snola:spec:s21_140_mc` | 14.83 dB at the 3 sigma low of 30 samples at tt against 15 dB, extracted core (16.54 dB on the schematic). S21 at 140 GHz at tt without mismatch is 15.80 dB, so the margin went to extraction (1.42). |
 | `snola:spec:model_s21` | 8.21 dB at slow_hot and 12.05 dB at slow_cold against 15 dB (tt 15.77, fast_cold 23.15, fast_hot 19.50). The model follows the extracted amplifier within 0.04 dB at every corner (model_match), so it misses where s21_140 misses. |
 | `snola_core:spec:core_s21_140` | 8.22 dB at slow_hot and 12.07 dB at slow_cold against 15 dB, extracted core. Same cause as snola:spec:s21_140. |
-| `crossed_hbt_slow_passive_fast` | S21 at 140 GHz, least S21 and NF miss at hbt wcs with res and cap bcs, 2.375 V, 85 C, extracted core, as at slow_hot. NF 9.63 dB against 8 dB (noise testbench of make crossed on commit 59c04b3); no S21 figure of this corner on the extracted core is kept. |
-| `crossed_slow_cold_high` | S21 at 140 GHz and least S21 miss at ss with res, cap and hbt wcs, 2.625 V, -40 C, extracted core, as at slow_cold (snola:spec:s21_140 and s21_band); no figure of this corner on the extracted core is kept. |
+| `crossed_hbt_slow_passive_fast` | S21 at 140 GHz 8.62 dB (at least 15), least S21 3.15 dB (at least 12) and NF 9.63 dB (at most 8) at hbt wcs with res and cap bcs, 2.375 V, 85 C, extracted core (sp and noise of make crossed on commit 59c04b3). The slow_hot misses again, same cause as snola:spec:s21_140 and nf_140. |
+| `crossed_slow_cold_high` | S21 at 140 GHz 12.35 dB (at least 15) and least S21 6.57 dB (at least 12) at ss with res, cap and hbt wcs, 2.625 V, -40 C, extracted core (sp of make crossed on commit 59c04b3). The slow_cold misses again, same cause as snola:spec:s21_140 and s21_band. |
 | `core_ground` | Inside the drawn core the eight gnd labels (the ends of the plate stacks and the v2 pairs) and 10 of the 26 substrate ties of the stage blocks meet only through the substrate. LVS and extraction pass, because the substrate joins them, and the top level must join the labels by metal. A Metal1 ground mesh through the blocks is not drawn yet. |
